@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/cunagate.toml
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all setup sequencer sequencer-bench test proof signoff clean
+.PHONY: all setup sequencer sequencer-bench test proof signoff bandgap-record clean
 
 all: sequencer
 
@@ -60,6 +60,12 @@ proof: sequencer
 
 signoff: sequencer
 	signoff run $(CONFIG)
+
+# Bandgap alone, 30 samples at each corner, for the datasheet. Outside CI; the spread it prints is
+# recorded in doc/bandgap_mismatch.md with the date of the run.
+bandgap-record: sequencer
+	signoff sim $(CONFIG) startup --corner tt,slow_cold,fast_hot --samples 30 --at ramp_us=1 \
+	    --out build/signoff/bandgap-record | grep mismatch
 
 clean:
 	rm -rf build

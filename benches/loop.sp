@@ -34,9 +34,27 @@ Igate  0      gdrv   dc 0 ac 0
 
 .control
 set num_threads=1
-save fb fb_in gate gdrv vout vfb#branch vgate#branch
+save fb fb_in gate gdrv vout vrefm vfb#branch vgate#branch
+
+* The bandgap has a second, low-current solution, so the operating point comes from a transient
+* after power-up alone, with Newton, gmin and source stepping switched off. Its step is 50 ns,
+* because 100 ns steps stopped at once at slow_cold and 2.5 V (singular matrix in an rhigh).
+optran 0 0 0 50n 50u 0
 op
-print v(vout)
+
+* reference check
+if length(v(vrefm)) = 0
+  echo "Error: loop found no operating point"
+  quit 1
+end
+let vrefm_v = v(vrefm)
+let vout_v = v(vout)
+if abs(vrefm_v - 0.6) > 0.03
+  echo "Error: VREFM at $&vrefm_v V, outside 0.600 V +/-5 %"
+  quit 1
+end
+echo "vrefm_v = $&vrefm_v"
+echo "vout_v = $&vout_v"
 
 * FB break
 alter @vfb[acmag]=1
@@ -51,8 +69,17 @@ let t = (tv*ti - 1)/(2 + tv + ti)
 let tdb = db(t)
 * phase is unwrapped, so the margin is folded back into one turn
 let tph = 180 + 180/pi*cph(t)
+
+* A failed meas keeps the value it had, so each starts from -1 and is checked.
+let fb_ugf = -1
 meas ac fb_ugf when tdb=0 fall=last
+if fb_ugf < 0
+  echo "Error: FB break has no unity-gain crossing"
+  quit 1
+end
+let fb_pm = -1000
 meas ac fb_pm  find tph at=fb_ugf
+meas ac fb_dc_db find tdb at=100
 let phase_margin_deg = fb_pm - 360*floor((fb_pm + 180)/360)
 let ugf_khz = fb_ugf/1000
 echo "phase_margin_deg = $&phase_margin_deg"
@@ -70,7 +97,14 @@ let ti = -(vgate#branch + 1)/vgate#branch
 let t = (tv*ti - 1)/(2 + tv + ti)
 let tdb = db(t)
 let tph = 180 + 180/pi*cph(t)
+
+let gate_ugf = -1
 meas ac gate_ugf when tdb=0 fall=last
+if gate_ugf < 0
+  echo "Error: GATE break has no unity-gain crossing"
+  quit 1
+end
+let gate_pm = -1000
 meas ac gate_pm  find tph at=gate_ugf
 let phase_margin_deg = gate_pm - 360*floor((gate_pm + 180)/360)
 let gate_ugf_khz = gate_ugf/1000

@@ -7,10 +7,10 @@ proof bench: cold start at 5 klux and two gated cycles
 .include $ROOT/benches/solar_cell.spice
 .include $ROOT/benches/loads.spice
 
-* Light in klux. The reference takes about 110 us to settle from cold, so the first light-off
-* waits for READY after that. The first light-off is short, so storage is still above 1.70 V when
-* light returns. The second lasts 40 us, so storage is near 1.4 V, below BGOK, when light returns.
-Vlux   lux 0  pwl(0 5  160u 5  161u 0  167u 0  168u 5  215u 5  216u 0  256u 0  257u 5)
+* Light in klux. The first light-off waits for READY after the cold start. It is short, so storage
+* is still above 1.70 V when light returns. The second lasts 40 us, so storage is near 1.4 V, below
+* BGOK, when light returns.
+Vlux   lux 0  pwl(0 5  70u 5  71u 0  77u 0  78u 5  125u 5  126u 0  166u 0  167u 5)
 Xcell  vsto 0 lux  solar_cell
 Csto   vsto 0  2.2n
 
@@ -36,7 +36,7 @@ Xpulse vout 0 ready  load_pulsed
 .control
 set num_threads=1
 save v(vsto) v(xdut.swon) v(vout) v(pgood) v(ready) v(clk)
-tran 10n 300u
+tran 10n 215u
 let vsto  = v(vsto)
 let swon  = v(xdut.swon)
 let vout  = v(vout)

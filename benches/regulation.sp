@@ -16,7 +16,10 @@ Vswon  swon   0      {vdd}
 * Regulator
 * ------------------------------------------------------------------------------------------------------
 
-Xcore  vsw    0      vrefs  fb     vout   nbias  gate   gate   ldo_core
+* zero-volt sources for the core's own supply current
+Vcore  vsw    vsw_c  0
+Vpass  vout_c vout   0
+Xcore  vsw_c  0      vrefs  fb     vout_c nbias  gate   gate   ldo_core
 Xfb    vsto   vout   0      fb     pgt    vrefr  vrefs  swon   ldo_feedback
 Xcout  vout   0      cout
 Xload  vout   0      load_dc i={iload}
@@ -27,16 +30,31 @@ Xload  vout   0      load_dc i={iload}
 
 .control
 set num_threads=1
-save vout gate xcore.eo xcore.x1 vrefs fb vsw
-tran 20n 40u
-meas tran vout_v  avg v(vout)    from=35u to=40u
-meas tran eo_v    avg v(xcore.eo) from=35u to=40u
-if vout_v < 0 or eo_v < 0
-  echo "regulation: measure failed"
+save vout vrefm xcore.eo vcore#branch vpass#branch
+
+* The bandgap has a second, low-current solution, so the operating point comes from a transient
+* after power-up alone, with Newton, gmin and source stepping switched off. Its step is 50 ns,
+* because 100 ns steps stopped at once at slow_cold and 2.5 V (singular matrix in an rhigh).
+optran 0 0 0 50n 50u 0
+op
+
+* reference check
+if length(v(vrefm)) = 0
+  echo "Error: regulation found no operating point"
   quit 1
 end
-let gate_margin_v = eo_v - 0.1
+let vrefm_v = v(vrefm)
+if abs(vrefm_v - 0.6) > 0.03
+  echo "Error: VREFM at $&vrefm_v V, outside 0.600 V +/-5 %"
+  quit 1
+end
+
+let vout_v = v(vout)
+let gate_margin_v = v(xcore.eo) - 0.1
+let core_ua = (i(vcore) - i(vpass))*1e6
+echo "vrefm_v = $&vrefm_v"
 echo "vout_v = $&vout_v"
 echo "gate_margin_v = $&gate_margin_v"
+echo "core_ua = $&core_ua"
 .endc
 .end

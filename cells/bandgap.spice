@@ -2,281 +2,322 @@
 * bandgap.spice    current-mode sub-1 V reference with start-up
 * ======================================================================================================
 
+* Every resistor of the core and of the output branches is built from one rhigh segment (w=1u, l=100u),
+* so their ratios, which set VREF and its temperature coefficient, carry no systematic error.
+
+* ------------------------------------------------------------------------------------------------------
+* Resistor legs
+* ------------------------------------------------------------------------------------------------------
+
+* 14 segments, tapped 8 segments above VSS (0.571) for the amplifier and 10 above it (0.714) for the
+* headroom replica
+.subckt bandgap_leg TOP TAP TAPH VSS
+XR1   TOP   S1    VSS  rhigh  w=1u   l=100u           ; 149 kohm unit segment
+XR2   S1    S2    VSS  rhigh  w=1u   l=100u
+XR3   S2    S3    VSS  rhigh  w=1u   l=100u
+XR4   S3    TAPH  VSS  rhigh  w=1u   l=100u
+XR5   TAPH  S5    VSS  rhigh  w=1u   l=100u
+XR6   S5    TAP   VSS  rhigh  w=1u   l=100u
+XR7   TAP   S7    VSS  rhigh  w=1u   l=100u
+XR8   S7    S8    VSS  rhigh  w=1u   l=100u
+XR9   S8    S9    VSS  rhigh  w=1u   l=100u
+XR10  S9    S10   VSS  rhigh  w=1u   l=100u
+XR11  S10   S11   VSS  rhigh  w=1u   l=100u
+XR12  S11   S12   VSS  rhigh  w=1u   l=100u
+XR13  S12   S13   VSS  rhigh  w=1u   l=100u
+XR14  S13   VSS   VSS  rhigh  w=1u   l=100u
+.ends bandgap_leg
+
+* 8 1/3 segments, 0.600 V at one branch current
+.subckt bandgap_load TOP VSS
+XR1   TOP   S1    VSS  rhigh  w=1u   l=100u
+XR2   S1    S2    VSS  rhigh  w=1u   l=100u
+XR3   S2    S3    VSS  rhigh  w=1u   l=100u
+XR4   S3    S4    VSS  rhigh  w=1u   l=100u
+XR5   S4    S5    VSS  rhigh  w=1u   l=100u
+XR6   S5    S6    VSS  rhigh  w=1u   l=100u
+XR7   S6    S7    VSS  rhigh  w=1u   l=100u
+XR8   S7    P     VSS  rhigh  w=1u   l=100u
+XR9a  P     VSS   VSS  rhigh  w=1u   l=100u
+XR9b  P     VSS   VSS  rhigh  w=1u   l=100u
+XR9c  P     VSS   VSS  rhigh  w=1u   l=100u
+.ends bandgap_load
+
+* ------------------------------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------------------------------
+
 * AMPOUT and DRIVE are the amplifier output and the gate of its driver. The level above ties them
 * together, and the loop bench breaks the loop there.
 .subckt bandgap VSTO VSS VREFM VREFL VREFR NBIAS BGOK AMPOUT DRIVE
 
-* ------------------------------------------------------------------------------------------------------
-* Mirror master and cascode bias
-* ------------------------------------------------------------------------------------------------------
-
 * master
-XMM   MG     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u         ; unit, 100 nA at about 1.03 V
-XMD   MG     DRIVE  VSS   VSS   sg13_hv_nmos w=1u  l=2u          ; VGS close to the load diodes
-XCmg  MG     VSTO         cap_cmim     w=18u l=18u               ; 0.5 pF, holds the mirrors to VSTO
-XCw1  MG     VSS          cparasitic   c=2f                      ; estimated wire load
+XMM   MG     MG     VSTO   VSTO  sg13_hv_pmos w=2.1u l=2u       ; 1.5 uA, sets the MG pole near 500 kHz
+XMD   MG     DRIVE  VSS    VSS   sg13_hv_nmos w=3u   l=6u       ; small gate, keeps AMPOUT light
 
-* cascode bias
-* The weak diode sits about 0.35 V beyond a unit gate, which is the drain room left to every mirror.
-XMCB  PCAS   PCAS   VSTO  VSTO  sg13_hv_pmos w=1u  l=40u
-XMCN  PCAS   NBIAS  VSS   VSS   sg13_hv_nmos w=1u  l=4u
-
-* ------------------------------------------------------------------------------------------------------
-* Core
-* ------------------------------------------------------------------------------------------------------
-
+* Every mirror drain sits at about 0.6 V, so storage moves every source-drain voltage alike and the
+* ratios hold without cascodes. Cascodes were tried and starved the branches at slow_cold.
 * branch A, four units
-XMA1  SA     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMA2  SA     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMA3  SA     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMA4  SA     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMAC  NA     PCAS   SA    SA    sg13_hv_pmos w=2u  l=10u  m=4
+XMA1  NA     MG     VSTO   VSTO  sg13_hv_pmos w=6u   l=17u      ; unit, 0.5 uA at 0.28 V overdrive
+XMA2  NA     MG     VSTO   VSTO  sg13_hv_pmos w=6u   l=17u
+XMA3  NA     MG     VSTO   VSTO  sg13_hv_pmos w=6u   l=17u
+XMA4  NA     MG     VSTO   VSTO  sg13_hv_pmos w=6u   l=17u
 
 * branch B, one unit
-XMB1  SB     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMBC  NB     PCAS   SB    SB    sg13_hv_pmos w=2u  l=10u
+XMB1  NB     MG     VSTO   VSTO  sg13_hv_pmos w=6u   l=17u      ; 102 um2, 0.27 % current sigma
 
-* CTAT legs, tapped at 0.6 for the amplifier
-XRA1  NA     TA     VSS   rhigh  w=0.5u l=344u                   ; 1.0 Mohm
-XRA2  TA     VSS    VSS   rhigh  w=0.5u l=516u                   ; 1.5 Mohm
-XRB1  NB     TB     VSS   rhigh  w=0.5u l=1378u                  ; 4.1 Mohm, four times leg A
-XRB2  TB     VSS    VSS   rhigh  w=0.5u l=2067u                  ; 6.1 Mohm
+* legs
+* Leg A is four leg-B strings in parallel, so RA is exactly RB/4 and both taps sit at 8/14.
+XLA1  NA     TA     LA1    VSS    bandgap_leg
+XLA2  NA     TA     LA2    VSS    bandgap_leg
+XLA3  NA     TA     LA3    VSS    bandgap_leg
+XLA4  NA     TA     LA4    VSS    bandgap_leg
+XLB   NB     TB     TBH    VSS    bandgap_leg                    ; 2.08 Mohm, 14 segments
 
 * PTAT resistor
-XR1   NB     NC     VSS   rhigh  w=0.5u l=664u                   ; 46 nA from Vt ln 32, flat VREF at tt
+XR1A  NB     N1     VSS    rhigh  w=1u   l=100u                 ; three segments, flat VREF from 25 to 85 C
+XR1B  N1     N2     VSS    rhigh  w=1u   l=100u
+XR1C  N2     NC     VSS    rhigh  w=1u   l=100u
+
+* tap compensation
+* The amplifier's input gates load each tap. The capacitors make the dividers frequency compensated.
+XCTA  NA     TA            cap_cmim     w=8u   l=8u             ; 0.1 pF
+XCTB  NB     TB            cap_cmim     w=20u  l=20u            ; 0.6 pF, leg B is four times leg A
 
 * 16 unit transistors on A against 128 on B
-XQA01 NA NA VSS VSS npn13G2
-XQA02 NA NA VSS VSS npn13G2
-XQA03 NA NA VSS VSS npn13G2
-XQA04 NA NA VSS VSS npn13G2
-XQA05 NA NA VSS VSS npn13G2
-XQA06 NA NA VSS VSS npn13G2
-XQA07 NA NA VSS VSS npn13G2
-XQA08 NA NA VSS VSS npn13G2
-XQA09 NA NA VSS VSS npn13G2
-XQA10 NA NA VSS VSS npn13G2
-XQA11 NA NA VSS VSS npn13G2
-XQA12 NA NA VSS VSS npn13G2
-XQA13 NA NA VSS VSS npn13G2
-XQA14 NA NA VSS VSS npn13G2
-XQA15 NA NA VSS VSS npn13G2
-XQA16 NA NA VSS VSS npn13G2
+* selft=0 drops the thermal node, which stalls the transient at zero current. At these currents the
+* self-heating is well under 1 mK.
+XQA01 NA NA VSS VSS npn13G2  selft=0
+XQA02 NA NA VSS VSS npn13G2  selft=0
+XQA03 NA NA VSS VSS npn13G2  selft=0
+XQA04 NA NA VSS VSS npn13G2  selft=0
+XQA05 NA NA VSS VSS npn13G2  selft=0
+XQA06 NA NA VSS VSS npn13G2  selft=0
+XQA07 NA NA VSS VSS npn13G2  selft=0
+XQA08 NA NA VSS VSS npn13G2  selft=0
+XQA09 NA NA VSS VSS npn13G2  selft=0
+XQA10 NA NA VSS VSS npn13G2  selft=0
+XQA11 NA NA VSS VSS npn13G2  selft=0
+XQA12 NA NA VSS VSS npn13G2  selft=0
+XQA13 NA NA VSS VSS npn13G2  selft=0
+XQA14 NA NA VSS VSS npn13G2  selft=0
+XQA15 NA NA VSS VSS npn13G2  selft=0
+XQA16 NA NA VSS VSS npn13G2  selft=0
 
-XQB001 NC NC VSS VSS npn13G2
-XQB002 NC NC VSS VSS npn13G2
-XQB003 NC NC VSS VSS npn13G2
-XQB004 NC NC VSS VSS npn13G2
-XQB005 NC NC VSS VSS npn13G2
-XQB006 NC NC VSS VSS npn13G2
-XQB007 NC NC VSS VSS npn13G2
-XQB008 NC NC VSS VSS npn13G2
-XQB009 NC NC VSS VSS npn13G2
-XQB010 NC NC VSS VSS npn13G2
-XQB011 NC NC VSS VSS npn13G2
-XQB012 NC NC VSS VSS npn13G2
-XQB013 NC NC VSS VSS npn13G2
-XQB014 NC NC VSS VSS npn13G2
-XQB015 NC NC VSS VSS npn13G2
-XQB016 NC NC VSS VSS npn13G2
-XQB017 NC NC VSS VSS npn13G2
-XQB018 NC NC VSS VSS npn13G2
-XQB019 NC NC VSS VSS npn13G2
-XQB020 NC NC VSS VSS npn13G2
-XQB021 NC NC VSS VSS npn13G2
-XQB022 NC NC VSS VSS npn13G2
-XQB023 NC NC VSS VSS npn13G2
-XQB024 NC NC VSS VSS npn13G2
-XQB025 NC NC VSS VSS npn13G2
-XQB026 NC NC VSS VSS npn13G2
-XQB027 NC NC VSS VSS npn13G2
-XQB028 NC NC VSS VSS npn13G2
-XQB029 NC NC VSS VSS npn13G2
-XQB030 NC NC VSS VSS npn13G2
-XQB031 NC NC VSS VSS npn13G2
-XQB032 NC NC VSS VSS npn13G2
-XQB033 NC NC VSS VSS npn13G2
-XQB034 NC NC VSS VSS npn13G2
-XQB035 NC NC VSS VSS npn13G2
-XQB036 NC NC VSS VSS npn13G2
-XQB037 NC NC VSS VSS npn13G2
-XQB038 NC NC VSS VSS npn13G2
-XQB039 NC NC VSS VSS npn13G2
-XQB040 NC NC VSS VSS npn13G2
-XQB041 NC NC VSS VSS npn13G2
-XQB042 NC NC VSS VSS npn13G2
-XQB043 NC NC VSS VSS npn13G2
-XQB044 NC NC VSS VSS npn13G2
-XQB045 NC NC VSS VSS npn13G2
-XQB046 NC NC VSS VSS npn13G2
-XQB047 NC NC VSS VSS npn13G2
-XQB048 NC NC VSS VSS npn13G2
-XQB049 NC NC VSS VSS npn13G2
-XQB050 NC NC VSS VSS npn13G2
-XQB051 NC NC VSS VSS npn13G2
-XQB052 NC NC VSS VSS npn13G2
-XQB053 NC NC VSS VSS npn13G2
-XQB054 NC NC VSS VSS npn13G2
-XQB055 NC NC VSS VSS npn13G2
-XQB056 NC NC VSS VSS npn13G2
-XQB057 NC NC VSS VSS npn13G2
-XQB058 NC NC VSS VSS npn13G2
-XQB059 NC NC VSS VSS npn13G2
-XQB060 NC NC VSS VSS npn13G2
-XQB061 NC NC VSS VSS npn13G2
-XQB062 NC NC VSS VSS npn13G2
-XQB063 NC NC VSS VSS npn13G2
-XQB064 NC NC VSS VSS npn13G2
-XQB065 NC NC VSS VSS npn13G2
-XQB066 NC NC VSS VSS npn13G2
-XQB067 NC NC VSS VSS npn13G2
-XQB068 NC NC VSS VSS npn13G2
-XQB069 NC NC VSS VSS npn13G2
-XQB070 NC NC VSS VSS npn13G2
-XQB071 NC NC VSS VSS npn13G2
-XQB072 NC NC VSS VSS npn13G2
-XQB073 NC NC VSS VSS npn13G2
-XQB074 NC NC VSS VSS npn13G2
-XQB075 NC NC VSS VSS npn13G2
-XQB076 NC NC VSS VSS npn13G2
-XQB077 NC NC VSS VSS npn13G2
-XQB078 NC NC VSS VSS npn13G2
-XQB079 NC NC VSS VSS npn13G2
-XQB080 NC NC VSS VSS npn13G2
-XQB081 NC NC VSS VSS npn13G2
-XQB082 NC NC VSS VSS npn13G2
-XQB083 NC NC VSS VSS npn13G2
-XQB084 NC NC VSS VSS npn13G2
-XQB085 NC NC VSS VSS npn13G2
-XQB086 NC NC VSS VSS npn13G2
-XQB087 NC NC VSS VSS npn13G2
-XQB088 NC NC VSS VSS npn13G2
-XQB089 NC NC VSS VSS npn13G2
-XQB090 NC NC VSS VSS npn13G2
-XQB091 NC NC VSS VSS npn13G2
-XQB092 NC NC VSS VSS npn13G2
-XQB093 NC NC VSS VSS npn13G2
-XQB094 NC NC VSS VSS npn13G2
-XQB095 NC NC VSS VSS npn13G2
-XQB096 NC NC VSS VSS npn13G2
-XQB097 NC NC VSS VSS npn13G2
-XQB098 NC NC VSS VSS npn13G2
-XQB099 NC NC VSS VSS npn13G2
-XQB100 NC NC VSS VSS npn13G2
-XQB101 NC NC VSS VSS npn13G2
-XQB102 NC NC VSS VSS npn13G2
-XQB103 NC NC VSS VSS npn13G2
-XQB104 NC NC VSS VSS npn13G2
-XQB105 NC NC VSS VSS npn13G2
-XQB106 NC NC VSS VSS npn13G2
-XQB107 NC NC VSS VSS npn13G2
-XQB108 NC NC VSS VSS npn13G2
-XQB109 NC NC VSS VSS npn13G2
-XQB110 NC NC VSS VSS npn13G2
-XQB111 NC NC VSS VSS npn13G2
-XQB112 NC NC VSS VSS npn13G2
-XQB113 NC NC VSS VSS npn13G2
-XQB114 NC NC VSS VSS npn13G2
-XQB115 NC NC VSS VSS npn13G2
-XQB116 NC NC VSS VSS npn13G2
-XQB117 NC NC VSS VSS npn13G2
-XQB118 NC NC VSS VSS npn13G2
-XQB119 NC NC VSS VSS npn13G2
-XQB120 NC NC VSS VSS npn13G2
-XQB121 NC NC VSS VSS npn13G2
-XQB122 NC NC VSS VSS npn13G2
-XQB123 NC NC VSS VSS npn13G2
-XQB124 NC NC VSS VSS npn13G2
-XQB125 NC NC VSS VSS npn13G2
-XQB126 NC NC VSS VSS npn13G2
-XQB127 NC NC VSS VSS npn13G2
-XQB128 NC NC VSS VSS npn13G2
+XQB001 NC NC VSS VSS npn13G2  selft=0
+XQB002 NC NC VSS VSS npn13G2  selft=0
+XQB003 NC NC VSS VSS npn13G2  selft=0
+XQB004 NC NC VSS VSS npn13G2  selft=0
+XQB005 NC NC VSS VSS npn13G2  selft=0
+XQB006 NC NC VSS VSS npn13G2  selft=0
+XQB007 NC NC VSS VSS npn13G2  selft=0
+XQB008 NC NC VSS VSS npn13G2  selft=0
+XQB009 NC NC VSS VSS npn13G2  selft=0
+XQB010 NC NC VSS VSS npn13G2  selft=0
+XQB011 NC NC VSS VSS npn13G2  selft=0
+XQB012 NC NC VSS VSS npn13G2  selft=0
+XQB013 NC NC VSS VSS npn13G2  selft=0
+XQB014 NC NC VSS VSS npn13G2  selft=0
+XQB015 NC NC VSS VSS npn13G2  selft=0
+XQB016 NC NC VSS VSS npn13G2  selft=0
+XQB017 NC NC VSS VSS npn13G2  selft=0
+XQB018 NC NC VSS VSS npn13G2  selft=0
+XQB019 NC NC VSS VSS npn13G2  selft=0
+XQB020 NC NC VSS VSS npn13G2  selft=0
+XQB021 NC NC VSS VSS npn13G2  selft=0
+XQB022 NC NC VSS VSS npn13G2  selft=0
+XQB023 NC NC VSS VSS npn13G2  selft=0
+XQB024 NC NC VSS VSS npn13G2  selft=0
+XQB025 NC NC VSS VSS npn13G2  selft=0
+XQB026 NC NC VSS VSS npn13G2  selft=0
+XQB027 NC NC VSS VSS npn13G2  selft=0
+XQB028 NC NC VSS VSS npn13G2  selft=0
+XQB029 NC NC VSS VSS npn13G2  selft=0
+XQB030 NC NC VSS VSS npn13G2  selft=0
+XQB031 NC NC VSS VSS npn13G2  selft=0
+XQB032 NC NC VSS VSS npn13G2  selft=0
+XQB033 NC NC VSS VSS npn13G2  selft=0
+XQB034 NC NC VSS VSS npn13G2  selft=0
+XQB035 NC NC VSS VSS npn13G2  selft=0
+XQB036 NC NC VSS VSS npn13G2  selft=0
+XQB037 NC NC VSS VSS npn13G2  selft=0
+XQB038 NC NC VSS VSS npn13G2  selft=0
+XQB039 NC NC VSS VSS npn13G2  selft=0
+XQB040 NC NC VSS VSS npn13G2  selft=0
+XQB041 NC NC VSS VSS npn13G2  selft=0
+XQB042 NC NC VSS VSS npn13G2  selft=0
+XQB043 NC NC VSS VSS npn13G2  selft=0
+XQB044 NC NC VSS VSS npn13G2  selft=0
+XQB045 NC NC VSS VSS npn13G2  selft=0
+XQB046 NC NC VSS VSS npn13G2  selft=0
+XQB047 NC NC VSS VSS npn13G2  selft=0
+XQB048 NC NC VSS VSS npn13G2  selft=0
+XQB049 NC NC VSS VSS npn13G2  selft=0
+XQB050 NC NC VSS VSS npn13G2  selft=0
+XQB051 NC NC VSS VSS npn13G2  selft=0
+XQB052 NC NC VSS VSS npn13G2  selft=0
+XQB053 NC NC VSS VSS npn13G2  selft=0
+XQB054 NC NC VSS VSS npn13G2  selft=0
+XQB055 NC NC VSS VSS npn13G2  selft=0
+XQB056 NC NC VSS VSS npn13G2  selft=0
+XQB057 NC NC VSS VSS npn13G2  selft=0
+XQB058 NC NC VSS VSS npn13G2  selft=0
+XQB059 NC NC VSS VSS npn13G2  selft=0
+XQB060 NC NC VSS VSS npn13G2  selft=0
+XQB061 NC NC VSS VSS npn13G2  selft=0
+XQB062 NC NC VSS VSS npn13G2  selft=0
+XQB063 NC NC VSS VSS npn13G2  selft=0
+XQB064 NC NC VSS VSS npn13G2  selft=0
+XQB065 NC NC VSS VSS npn13G2  selft=0
+XQB066 NC NC VSS VSS npn13G2  selft=0
+XQB067 NC NC VSS VSS npn13G2  selft=0
+XQB068 NC NC VSS VSS npn13G2  selft=0
+XQB069 NC NC VSS VSS npn13G2  selft=0
+XQB070 NC NC VSS VSS npn13G2  selft=0
+XQB071 NC NC VSS VSS npn13G2  selft=0
+XQB072 NC NC VSS VSS npn13G2  selft=0
+XQB073 NC NC VSS VSS npn13G2  selft=0
+XQB074 NC NC VSS VSS npn13G2  selft=0
+XQB075 NC NC VSS VSS npn13G2  selft=0
+XQB076 NC NC VSS VSS npn13G2  selft=0
+XQB077 NC NC VSS VSS npn13G2  selft=0
+XQB078 NC NC VSS VSS npn13G2  selft=0
+XQB079 NC NC VSS VSS npn13G2  selft=0
+XQB080 NC NC VSS VSS npn13G2  selft=0
+XQB081 NC NC VSS VSS npn13G2  selft=0
+XQB082 NC NC VSS VSS npn13G2  selft=0
+XQB083 NC NC VSS VSS npn13G2  selft=0
+XQB084 NC NC VSS VSS npn13G2  selft=0
+XQB085 NC NC VSS VSS npn13G2  selft=0
+XQB086 NC NC VSS VSS npn13G2  selft=0
+XQB087 NC NC VSS VSS npn13G2  selft=0
+XQB088 NC NC VSS VSS npn13G2  selft=0
+XQB089 NC NC VSS VSS npn13G2  selft=0
+XQB090 NC NC VSS VSS npn13G2  selft=0
+XQB091 NC NC VSS VSS npn13G2  selft=0
+XQB092 NC NC VSS VSS npn13G2  selft=0
+XQB093 NC NC VSS VSS npn13G2  selft=0
+XQB094 NC NC VSS VSS npn13G2  selft=0
+XQB095 NC NC VSS VSS npn13G2  selft=0
+XQB096 NC NC VSS VSS npn13G2  selft=0
+XQB097 NC NC VSS VSS npn13G2  selft=0
+XQB098 NC NC VSS VSS npn13G2  selft=0
+XQB099 NC NC VSS VSS npn13G2  selft=0
+XQB100 NC NC VSS VSS npn13G2  selft=0
+XQB101 NC NC VSS VSS npn13G2  selft=0
+XQB102 NC NC VSS VSS npn13G2  selft=0
+XQB103 NC NC VSS VSS npn13G2  selft=0
+XQB104 NC NC VSS VSS npn13G2  selft=0
+XQB105 NC NC VSS VSS npn13G2  selft=0
+XQB106 NC NC VSS VSS npn13G2  selft=0
+XQB107 NC NC VSS VSS npn13G2  selft=0
+XQB108 NC NC VSS VSS npn13G2  selft=0
+XQB109 NC NC VSS VSS npn13G2  selft=0
+XQB110 NC NC VSS VSS npn13G2  selft=0
+XQB111 NC NC VSS VSS npn13G2  selft=0
+XQB112 NC NC VSS VSS npn13G2  selft=0
+XQB113 NC NC VSS VSS npn13G2  selft=0
+XQB114 NC NC VSS VSS npn13G2  selft=0
+XQB115 NC NC VSS VSS npn13G2  selft=0
+XQB116 NC NC VSS VSS npn13G2  selft=0
+XQB117 NC NC VSS VSS npn13G2  selft=0
+XQB118 NC NC VSS VSS npn13G2  selft=0
+XQB119 NC NC VSS VSS npn13G2  selft=0
+XQB120 NC NC VSS VSS npn13G2  selft=0
+XQB121 NC NC VSS VSS npn13G2  selft=0
+XQB122 NC NC VSS VSS npn13G2  selft=0
+XQB123 NC NC VSS VSS npn13G2  selft=0
+XQB124 NC NC VSS VSS npn13G2  selft=0
+XQB125 NC NC VSS VSS npn13G2  selft=0
+XQB126 NC NC VSS VSS npn13G2  selft=0
+XQB127 NC NC VSS VSS npn13G2  selft=0
+XQB128 NC NC VSS VSS npn13G2  selft=0
 
 * ------------------------------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------------------------------
 
-XMT   ST     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u         ; tail, 100 nA
-XMI1  X1     TA     ST    ST    sg13_hv_pmos w=4u  l=4u
-XMI2  AMPOUT TB     ST    ST    sg13_hv_pmos w=4u  l=4u
-XML1  X1     X1     VSS   VSS   sg13_hv_nmos w=1u  l=4u
-XML2  AMPOUT X1     VSS   VSS   sg13_hv_nmos w=1u  l=4u
-XCc   AMPOUT VSS          cap_cmim     w=100u l=100u             ; 15 pF, dominant pole
+XMT   ST     MG     VSTO   VSTO  sg13_hv_pmos w=1.4u l=2u       ; tail, 1 uA
+XMI1  X1     TA     ST     ST    sg13_hv_pmos w=15u  l=20u      ; 300 um2, 0.26 mV sigma
+XMI2  AMPOUT TB     ST     ST    sg13_hv_pmos w=15u  l=20u
+XML1  X1     X1     VSS    VSS   sg13_hv_nmos w=10u  l=30u      ; 300 um2, strong inversion
+XML2  AMPOUT X1     VSS    VSS   sg13_hv_nmos w=10u  l=30u
+
+* compensation
+XCC   AMPOUT CZ            cap_cmim     w=45u  l=45u            ; 3 pF, unity gain near 150 kHz
+XRZ   CZ     VSS    VSS    rhigh  w=1u   l=100u                 ; zero near 350 kHz
 
 * ------------------------------------------------------------------------------------------------------
-* Output branches
+* Outputs
 * ------------------------------------------------------------------------------------------------------
 
-XMOM  SM     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMOMC VREFM  PCAS   SM    SM    sg13_hv_pmos w=2u  l=10u
-XROM  VREFM  VSS    VSS   rhigh  w=0.5u l=2022u                  ; 6 Mohm
-
-XMOL  SL     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMOLC VREFL  PCAS   SL    SL    sg13_hv_pmos w=2u  l=10u
-XROL  VREFL  VSS    VSS   rhigh  w=0.5u l=2022u
-
-XMOR  SR     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMORC VREFR  PCAS   SR    SR    sg13_hv_pmos w=2u  l=10u
-XROR  VREFR  VSS    VSS   rhigh  w=0.5u l=2022u
+* Each output copies branch B into its own load, so the monitor, power_good and the soft start never
+* disturb one another.
+XMOM  VREFM  MG     VSTO   VSTO  sg13_hv_pmos w=6u   l=17u
+XMOL  VREFL  MG     VSTO   VSTO  sg13_hv_pmos w=6u   l=17u
+XMOR  VREFR  MG     VSTO   VSTO  sg13_hv_pmos w=6u   l=17u
+XLM   VREFM  VSS    bandgap_load
+XLL   VREFL  VSS    bandgap_load
+XLR   VREFR  VSS    bandgap_load
 
 * NBIAS
-XMON  SN     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMONC NBR    PCAS   SN    SN    sg13_hv_pmos w=2u  l=10u
-XRNB  NBR    NBIAS  VSS   rhigh  w=0.5u l=2030u                  ; start-up sense, 0.6 V above NBIAS
-XMNB  NBIAS  NBIAS  VSS   VSS   sg13_hv_nmos w=0.93u l=4u        ; its branch runs 7 % short of a unit
-XCw2  NBIAS  VSS          cparasitic   c=2f
+XMON  NBIAS  MG     VSTO   VSTO  sg13_hv_pmos w=1u   l=14u      ; 100 nA
+XMNB  NBIAS  NBIAS  VSS    VSS   sg13_hv_nmos w=1u   l=4u       ; unit sink of every block
+XCw1  NBIAS  VSS           cparasitic   c=2f                    ; estimated wire load
+XCw2  MG     VSS           cparasitic   c=5f
 
 * ------------------------------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------------------------------
 
-* The core also balances at about a sixth of its current, where the diodes carry nothing. The sense
-* device releases the start-up only once NBR stands well clear of NBIAS.
-XMS1  STUP1  VSS    VSTO  VSTO  sg13_hv_pmos w=0.5u l=100u         ; 40 nA at 2 V
-XMS2  STUP2  VSS    STUP1 VSTO  sg13_hv_pmos w=0.5u l=100u
-XMS3  STUP   VSS    STUP2 VSTO  sg13_hv_pmos w=0.5u l=100u
-XMS4  STUP   NBR    VSS   VSS   sg13_hv_nmos w=1u   l=40u
-XMS5  VSTO   STUP   AMPOUT VSS  sg13_hv_nmos w=0.5u l=10u          ; lifts the amplifier output slowly
-XMS6  PCAS   STUP   VSS   VSS   sg13_hv_nmos w=0.5u l=20u
+* A weak pull-up raises STUP while the core current is low. STUPB then charges AMPOUT, and the clamp
+* holds it near the driver's operating level, so the core starts close to its current and the
+* amplifier takes over with little to correct. Once released, the pull-down doubles, so the start-up
+* does not fire again on a dip of the running core. A stronger hold left a core that had died at low
+* storage without a start-up at fast_hot.
+XMS1  STUP1  VSS    VSTO   VSTO  sg13_hv_pmos w=0.5u l=50u
+XMS2  STUP   VSS    STUP1  VSTO  sg13_hv_pmos w=0.5u l=50u
+XMS3  STUP   NBIAS  VSS    VSS   sg13_hv_nmos w=4u   l=4u       ; releases near half the core current
+XMS4  STUP   NBIAS  SH     VSS   sg13_hv_nmos w=4u   l=4u       ; hysteresis
+XMS5  SH     STUPB  VSS    VSS   sg13_hv_nmos w=1u   l=1u
+XMS6  STUPB  STUP   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMS7  STUPB  STUP   VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
+XMS8  AMPOUT STUPB  VSTO   VSTO  sg13_hv_pmos w=1u   l=10u      ; about 1 uA, 2.5 uA at slow_cold
+XMS9  AMPOUT AMPOUT CLMP   VSS   sg13_hv_nmos w=6u   l=6u       ; twice the driver's width
+XMS10 CLMP   STUP   VSS    VSS   sg13_hv_nmos w=1u   l=1u
 
 * ------------------------------------------------------------------------------------------------------
 * BGOK
 * ------------------------------------------------------------------------------------------------------
 
 * headroom replica
-XMH   SH     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMHC  DH     PCAS   SH    SH    sg13_hv_pmos w=2u  l=10u
-XRH1  DH     RHM    VSS   rhigh  w=0.5u l=3120u                  ; sets BGOK near 1.74 V
-XRH2  RHM    NH     VSS   rhigh  w=0.5u l=150u
-XMHS  RHM    BGOK   NH    VSS   sg13_hv_nmos w=1u  l=1u          ; hysteresis
-XMHN  NH     NH     VSS   VSS   sg13_hv_nmos w=0.9u l=4u         ; trips at 90 % of the unit current
-
-* current comparator
-XMQP  SQ     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMQC  BQ     PCAS   SQ    SQ    sg13_hv_pmos w=2u  l=10u
-XMQN  BQ     NH     VSS   VSS   sg13_hv_nmos w=1u  l=4u
+* A copy of the tail feeds a copy of the input device whose gate sits about 80 mV above the
+* amplifier's tap. Its current reaches BQ only while storage leaves the amplifier that much to spare.
+XMH1  HS     MG     VSTO   VSTO  sg13_hv_pmos w=0.35u l=2u      ; 250 nA, a quarter of the tail
+XMH2  HD     TBH    HS     HS    sg13_hv_pmos w=4u   l=5u
+XMH3  HD     HD     VSS    VSS   sg13_hv_nmos w=1u   l=4u
+XMH4  HP     HD     VSS    VSS   sg13_hv_nmos w=1u   l=4u
+XMH5  HP     HP     VSTO   VSTO  sg13_hv_pmos w=1u   l=4u
+XMH6  BQ     HP     VSTO   VSTO  sg13_hv_pmos w=1u   l=4u
+XMH7  BQ     NBIAS  VSS    VSS   sg13_hv_nmos w=2u   l=4u       ; trips at 80 % of the replica current
+XCw3  BQ     VSS           cparasitic   c=2f
 
 * amplifier balance
-* While the core current is short of nominal the amplifier slews up with its tail on the TB side. The
-* diode side then runs below 40 % of the tail, and BAL goes high.
-XMBP  SBL    MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMLC  BAL    PCAS   SBL   SBL   sg13_hv_pmos w=2u  l=10u
-XMBN  BAL    X1     VSS   VSS   sg13_hv_nmos w=2.5u l=4u
+* While the core current is short of its target, the diode side of the amplifier carries less than
+* 40 % of the tail, and BAL goes high. This holds BGOK low through the slow climb after the start-up
+* lets go, when VREFM is still low.
+XMBP  BAL    MG     VSTO   VSTO  sg13_hv_pmos w=0.5u l=7u       ; a tenth of the tail
+XMBN  BAL    X1     VSS    VSS   sg13_hv_nmos w=2.5u l=30u      ; a quarter of the diode side
+XCw4  BAL    VSS           cparasitic   c=2f
 
-* output stage
-XMGP  SG     MG     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMGC  BGOK   PCAS   SG    SG    sg13_hv_pmos w=2u  l=10u
-XMGN  BGOK   BQ     VSS   VSS   sg13_hv_nmos w=2u  l=1u
-XMGB  BGOK   BAL    VSS   VSS   sg13_hv_nmos w=2u  l=1u
-XMGS  BGOK   STUP   VSS   VSS   sg13_hv_nmos w=2u  l=1u          ; low while starting
-
-* settling delay
-* After a fast storage ramp the core overshoots to about three times its current, and the slow loop
-* then passes through an undershoot of up to a third before it settles. DLY is charged while the
-* start-up runs and drains through a long sink, which holds BGOK low for about 90 us afterwards.
-XMDC  VSTO   STUP   DLY   VSS   sg13_hv_nmos w=0.5u l=4u        ; weak, a fast edge here stalls the npn13G2
-XMDS  DLY    NBIAS  VSS   VSS   sg13_hv_nmos w=0.5u l=40u        ; about 5 nA
-XCd   DLY    VSS          cap_cmim     w=18u l=18u               ; 0.5 pF
-XMGD  BGOK   DLY    VSS   VSS   sg13_hv_nmos w=2u  l=1u
+* BGOK = BQ AND NOT STUP AND NOT BAL. The monitor adds the storage level to it.
+XMG1  BQB    BQ     VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMG2  BQB    BQ     VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
+XMG3  BGOK   BQB    VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMG4  BGOK   STUP   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMG7  BGOK   BAL    VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMG5  BGOK   BQB    NG1    VSTO  sg13_hv_pmos w=0.5u l=1u
+XMG6  NG1    STUP   NG2    VSTO  sg13_hv_pmos w=0.5u l=1u
+XMG8  NG2    BAL    VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
 
 .ends bandgap

@@ -21,29 +21,48 @@ XCPB  PBIAS  VSW           cap_cmim w=6u  l=6u                      ; 54 fF, bia
 * ------------------------------------------------------------------------------------------------------
 
 XMPT  TAIL   PBIAS  VSW    VSW    sg13_hv_pmos w=5u   l=1u          ; 1 uA tail
-XMP1  N1     FB     TAIL   TAIL   sg13_hv_pmos w=16u  l=2u          ; weak inversion, 0.1 pF on VREFS
-XMP2  X1     VREFS  TAIL   TAIL   sg13_hv_pmos w=16u  l=2u
-XMN3  N1     N1     VSS    VSS    sg13_hv_nmos w=4u   l=10u         ; mirror pole near 3 MHz
-XMN4  X1     N1     VSS    VSS    sg13_hv_nmos w=4u   l=10u
+
+* Each side is four repeated devices for a common-centroid layout. The pair and its load are sized
+* for an offset of 1.5 mV at 3 sigma: the pair gives 0.32 mV a sigma at 400 um2 a side, and the
+* degenerated load about 0.2 mV.
+XMP1A N1     FB     TAIL   TAIL   sg13_hv_pmos w=20u  l=5u          ; weak inversion, 0.2 pF of gate each
+XMP1B N1     FB     TAIL   TAIL   sg13_hv_pmos w=20u  l=5u
+XMP1C N1     FB     TAIL   TAIL   sg13_hv_pmos w=20u  l=5u
+XMP1D N1     FB     TAIL   TAIL   sg13_hv_pmos w=20u  l=5u
+XMP2A X1     VREFS  TAIL   TAIL   sg13_hv_pmos w=20u  l=5u
+XMP2B X1     VREFS  TAIL   TAIL   sg13_hv_pmos w=20u  l=5u
+XMP2C X1     VREFS  TAIL   TAIL   sg13_hv_pmos w=20u  l=5u
+XMP2D X1     VREFS  TAIL   TAIL   sg13_hv_pmos w=20u  l=5u
+
+* The load runs in weak inversion over a 0.1 V source drop, which divides its threshold mismatch by
+* about four. N1 must stay low: at slow_cold a 0.4 V drop put N1 within 10 mV of the tail whenever
+* FB sagged, and the pair's FB side left saturation.
+XMN3  N1     N1     S3     VSS    sg13_hv_nmos w=16u  l=10u         ; 160 um2
+XMN4  X1     N1     S4     VSS    sg13_hv_nmos w=16u  l=10u
+XRS3  S3     VSS    VSS    rhigh  w=1.3u l=191u                     ; 200 kohm, 0.1 V at 0.5 uA
+XRS4  S4     VSS    VSS    rhigh  w=1.3u l=191u
 XCw1  X1     VSS           cparasitic c=2f                          ; estimated wire load
 XCw2  TAIL   VSS           cparasitic c=2f
 
 * compensation
-XCM   VOUT   X1            cap_cmim w=39u l=39u                     ; 2.3 pF, 300 kHz crossover
+* X1 faces the Miller capacitor and a capacitor to ground. The ratio of the two sets the inner loop's
+* crossover (EO, GATE, VOUT and back through XCM), which would otherwise reach 5 MHz at 100 uA and
+* meet the follower's peaking. The outer crossover depends on XCM alone.
+XCM   VOUT   X1            cap_cmim w=39u l=39u                     ; 2.3 pF, 180 to 250 kHz crossover
+XCX1  X1     VSS           cap_cmim w=29u l=29u                     ; 1.2 pF, inner crossover 3.3 to 4.1 MHz
 
 * ------------------------------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------------------------------
 
 * The gain of this stage is the gm/I of M5 times the EO level, whatever the load resistor. M5 is
-* degenerated to hold that gain near 3, because a higher gain lifts the inner Miller loop's crossover
-* into the EO and GATE poles at 100 uA. X1 sits above N1 by the drop across XRS5, which costs a
-* systematic offset of well under 1 mV.
-XMN5  D6     X1     S5     VSS    sg13_hv_nmos w=4u   l=2u          ; 1 uA
-XRS5  S5     VSS    VSS    rhigh  w=0.5u l=35u                      ; 100 kohm, gm5 Rs near 1.5
+* degenerated to hold that gain near 3. EO must sit higher as storage rises (1.55 V at fast_hot and
+* 2.5 V), and X1 rises with it, so M5 is wide to keep X1 below the pair's tail by 0.15 V or more.
+XMN5  D6     X1     S5     VSS    sg13_hv_nmos w=8u   l=1u          ; 1 uA at tt
+XRS5  S5     VSS    VSS    rhigh  w=0.5u l=35u                      ; 100 kohm
 XMP6  D6     D6     VSW    VSW    sg13_hv_pmos w=2u   l=0.45u       ; short for a fast mirror pole
 XMP7  EO     D6     VSW    VSW    sg13_hv_pmos w=4u   l=0.45u       ; 2 uA into the load
-XREO  EO     VSS    VSS    rhigh  w=0.5u l=110u                     ; 360 kohm, EO pole above 20 MHz
+XREO  EO     VSS    VSS    rhigh  w=0.5u l=110u                     ; 360 kohm, EO pole near 15 MHz
 XCw3  EO     VSS           cparasitic c=2f
 
 * ------------------------------------------------------------------------------------------------------
@@ -82,5 +101,15 @@ XMPH4 X1     HOLDB  VSW    VSW    sg13_hv_pmos w=0.5u l=0.45u
 XMPI  HOLD   HOLDB  VSW    VSW    sg13_hv_pmos w=0.5u l=0.45u
 XMNI  HOLD   HOLDB  VSS    VSS    sg13_hv_nmos w=0.5u l=0.45u
 XMND  VREFS  HOLD   VSS    VSS    sg13_hv_nmos w=0.5u l=2u          ; long, leaks little into VREFS
+
+* The hold lifts X1, and through the pair the tail and N1, close to VSW. The load's source resistors
+* would then let those nodes down at only 0.3 V/us and delay the soft start, so they are shorted
+* through the hold and for about 1 us after it, timed by a 100 nA sink into 0.1 pF.
+XMPD  HOLDD  HOLDB  VSW    VSW    sg13_hv_pmos w=0.5u l=0.45u
+XMND1 HOLDD  HOLDB  HD     VSS    sg13_hv_nmos w=0.5u l=0.45u
+XMND2 HD     NBIAS  VSS    VSS    sg13_hv_nmos w=1u   l=4u          ; unit sink, 100 nA
+XCHD  HOLDD  VSS           cap_cmim w=8u l=8u                       ; 0.1 pF, about 1.3 us at 2.1 V
+XMBS3 S3     HOLDD  VSS    VSS    sg13_hv_nmos w=2u   l=0.45u
+XMBS4 S4     HOLDD  VSS    VSS    sg13_hv_nmos w=2u   l=0.45u
 
 .ends ldo_core

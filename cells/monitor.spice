@@ -9,13 +9,15 @@
 * ------------------------------------------------------------------------------------------------------
 
 * string, 4.2 Mohm
-XRT   VSTO   TAPF   VSS   rhigh  w=0.5u l=972u                   ; 2.87 Mohm
-XRM   TAPF   TAPR   VSS   rhigh  w=0.5u l=39u                    ; 115 kohm, sets the hysteresis
+XRT   VSTO   TAPH   VSS   rhigh  w=0.5u l=925u                   ; 2.73 Mohm
+XRH   TAPH   TAPB   VSS   rhigh  w=0.5u l=20u                    ; 65 kohm, BGOK falls near 1.72 V
+XRL   TAPB   TAPF   VSS   rhigh  w=0.5u l=25u                    ; 80 kohm, BGOK rises near 1.80 V
+XRM   TAPF   TAPR   VSS   rhigh  w=0.5u l=41u                    ; 121 kohm, sets the hysteresis
 XRB   TAPR   VSS    VSS   rhigh  w=0.5u l=406u                   ; 1.2 Mohm, rising ratio 0.2857
 XCw1  TAPR   VSS          cparasitic   c=2f                      ; estimated wire load
 XCw2  TAPF   VSS          cparasitic   c=2f
 
-* The tap follows SWON, so a BGOK that is low holds the rising ratio.
+* The tap follows SWON, so an enable that is low holds the rising ratio.
 XMSR  INP    SWONB  TAPR  VSS   sg13_hv_nmos w=0.5u l=0.5u
 XMSF  INP    SWON   TAPF  VSS   sg13_hv_nmos w=0.5u l=0.5u
 
@@ -28,11 +30,8 @@ XMB1  PB     NBIAS  VSS   VSS   sg13_hv_nmos w=1u  l=4u          ; 100 nA unit
 XMB2  PB     PB     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
 
 * first stage
-XMT   ST     PB     VSTO  VSTO  sg13_hv_pmos w=2.5u l=20u        ; tail, 250 nA for speed
-XMI1  D1     VREFM  ST    ST    sg13_hv_pmos w=4u  l=8u          ; 0.9 mV offset sigma
-* The tap steps when SWON switches, and the pair's gate carries that step onto VREFM, a 6 Mohm
-* node. The filter holds the kick within 5 mV.
-XCRF  VREFM  VSS          cap_cmim     w=18u l=18u               ; 0.5 pF, 3 us with the branch
+XMT   ST     PB     VSTO  VSTO  sg13_hv_pmos w=5u  l=20u         ; tail, 500 nA for speed
+XMI1  D1     VREFM  ST    ST    sg13_hv_pmos w=4u  l=8u          ; 0.8 mV sigma, light on VREFM
 XMI2  O1     INP    ST    ST    sg13_hv_pmos w=4u  l=8u
 XML1  D1     D1     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 XML2  O1     D1     VSS   VSS   sg13_hv_nmos w=1u  l=8u
@@ -41,21 +40,46 @@ XML2  O1     D1     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 * O2 has no pull-up but the biased load, so it stays low when the tail current is missing.
 XMS1  O2     O1     VSS   VSS   sg13_hv_nmos w=0.5u l=1u         ; small gate, O1 stays light
 XMS2  O2     PB     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
-XMS3  O2     BGOKB  VSS   VSS   sg13_hv_nmos w=0.5u l=1u         ; clears any state held before BGOK
+XMS3  O2     ENB    VSS   VSS   sg13_hv_nmos w=0.5u l=1u         ; clears any state held before enable
 
-* BGOK inverter
-XMN0  BGOKB  BGOK   VSS   VSS   sg13_hv_nmos w=0.5u l=2u
-XMP0  BGOKB  BGOK   VSTO  VSTO  sg13_hv_pmos w=0.5u l=2u
+* ------------------------------------------------------------------------------------------------------
+* Storage level for BGOK
+* ------------------------------------------------------------------------------------------------------
+
+* The third tap must pass VREFM as well, so the enable follows the reference itself and not a
+* transistor threshold. Its own tap steps up while LEVEL is high to give the hysteresis.
+XMLR  INB    LEVELB TAPB  VSS   sg13_hv_nmos w=0.5u l=0.5u
+XMLF  INB    LEVEL  TAPH  VSS   sg13_hv_nmos w=0.5u l=0.5u
+XMLT  SL     PB     VSTO  VSTO  sg13_hv_pmos w=2.5u l=20u        ; 250 nA
+XMJ1  DL     VREFM  SL    SL    sg13_hv_pmos w=2u  l=4u
+XMJ2  OL     INB    SL    SL    sg13_hv_pmos w=2u  l=4u
+XMK1  DL     DL     VSS   VSS   sg13_hv_nmos w=1u  l=8u
+XMK2  OL     DL     VSS   VSS   sg13_hv_nmos w=1u  l=8u
+XMK3  LEVEL  OL     VSS   VSS   sg13_hv_nmos w=0.5u l=1u
+* The pull-up is slow on purpose. When the bias first arrives, the output stage would otherwise rise
+* before the first stage has settled and pass a glitch into the enable.
+XMK4  LEVEL  PB     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u         ; 100 nA
+XCL   LEVEL  VSS          cap_cmim     w=4u  l=4u                ; 24 fF, about 0.3 us to rise
+XMK5  LEVELB LEVEL  VSS   VSS   sg13_hv_nmos w=0.5u l=1u
+XMK6  LEVELB LEVEL  VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
+
+* enable = BGOK AND LEVEL
+XMN0  ENB    BGOK   NE    VSS   sg13_hv_nmos w=0.5u l=1u
+XMN9  NE     LEVEL  VSS   VSS   sg13_hv_nmos w=0.5u l=1u
+XMP0  ENB    BGOK   VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
+XMP9  ENB    LEVEL  VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
+XMNA  EN     ENB    VSS   VSS   sg13_hv_nmos w=0.5u l=1u
+XMPA  EN     ENB    VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
 
 * ------------------------------------------------------------------------------------------------------
 * Output gate
 * ------------------------------------------------------------------------------------------------------
 
-* SWONB = NAND(O2, BGOK)
+* SWONB = NAND(O2, EN)
 XMN1  SWONB  O2     NX    VSS   sg13_hv_nmos w=0.5u l=1u
-XMN2  NX     BGOK   VSS   VSS   sg13_hv_nmos w=0.5u l=1u
+XMN2  NX     EN     VSS   VSS   sg13_hv_nmos w=0.5u l=1u
 XMP1  SWONB  O2     VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
-XMP2  SWONB  BGOK   VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
+XMP2  SWONB  EN     VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
 
 XMN3  SWON   SWONB  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u
 XMP3  SWON   SWONB  VSTO  VSTO  sg13_hv_pmos w=1u  l=0.45u

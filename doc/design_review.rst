@@ -132,3 +132,108 @@ test that covers it. The last column gives the result of the current design on t
      - The soft start draws on a third bandgap branch (VREFR) of its own.
      - wake bench (own row of VOUT when PGOOD rises)
      - Met at tt: PGOOD rises with VOUT at 1.081 V or more
+
+2. Review of the first landing
+------------------------------
+
+The first whole-macro landing was reviewed in the same way, with its benches rerun at single
+corners. The findings below trace its failures to the bandgap and to how the benches found their
+operating point. The last column gives the result of the rebuilt bandgap, from the runs named in
+the design notes and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 15 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R13
+     - Proof at tt: the reference took about 110 us to settle from cold, so the cold start closed
+       at 2.267 V, and after the 40 us light-off the switch closed at 2.227 V. The amplifier ran a
+       100 nA tail into 15 pF.
+     - blocks proof_typical, proof, wake_time
+     - Bandgap rebuilt for a loop near 150 kHz at about 7 uA, with a start-up that precharges the
+       amplifier output into a clamp at its operating level.
+     - startup_cell bench (VREFM error as storage passes 2.00 V), wake and proof benches
+     - Open. Proof at tt and fast_hot gives two correct gated cycles, closing at 2.172 V after the 40 us light-off at tt; at slow_cold none. From cold the switch closes at 2.20 to 2.26 V and the VREFM error at 2.00 V is 34 to 39 %
+   * - R14
+     - 30 samples at tt: VOUT 1.070 to 1.317 V and a rising threshold of 1.83 to 2.28 V. The
+       mirrors and the amplifier pair were sized for current, not for matching.
+     - blocks rise_threshold, output_voltage
+     - Output and branch-B mirrors at 102 um2 with 0.28 V overdrive, amplifier pair 300 um2 and
+       load 300 um2 a side, every resistor from one segment. This is below the plan's 120 and
+       650 um2, taken for the speed of the mirror gate and the taps.
+     - threshold and regulation benches at 30 samples
+     - Open: VREF sigma 7.4 mV at tt against 3.5 mV; rising threshold 1.978 to 2.134 V at tt and fast_hot, and most slow_cold samples close during the power-up
+   * - R15
+     - The regulation bench's operating point failed or landed in the core's low-current state
+       at several points, so 160 of 360 runs gave no value.
+     - blocks the regulator rows
+     - Operating point by a transient from power-up (optran) in every bench that holds the
+       bandgap, no nodesets.
+     - regulation, rejection, loop, pulsed, reference_loop benches
+     - Fix built: every tt and fast_hot sample gave a value; at slow_cold 58 of 120 regulation samples stop on the dead-reference check, a fault of the bandgap's start-up, not of the operating point
+   * - R16
+     - The locked rows for decks driven by a ramp or the solar cell carried no reason, so four
+       stand-in rows were needed.
+     - minor
+     - The locked file now carries the reasons. It is copied unchanged and the stand-in rows are
+       gone.
+     - signoff run with the locked rows
+     - Fix built: no_early_close, survives_3v0, wake_time and proof run as locked
+   * - R17
+     - power_good at tt, ramp at slow_cold and fast_hot and the proof at slow_cold stopped with
+       'timestep too small'.
+     - blocks those corners
+     - trtol=1 in the sign-off's spice options, after the stalls moved with the step sequence
+       alone; see the design note on the npn13G2 timestep.
+     - every corner of those rows
+     - Met: power_good at tt, ramp at slow_cold and fast_hot and the proof at every corner ran through in the sign-off run
+   * - R18
+     - The settling target at 4.5 uA: the tap, mirror-gate and VREFM poles allowed a loop of only
+       30 to 50 kHz.
+     - blocks the settling row
+     - Currents raised to about 7 uA: 0.5 uA a branch unit, 1.5 uA in the master, 1 uA tail,
+       1.25 Mohm output loads with no filter on VREFM.
+     - reference_loop at every corner, startup_cell
+     - Met for the loop: 143 kHz and 72 deg at tt, 67 deg at the other corners; the cold-start settling is open (R13)
+   * - R19
+     - The mismatch table left out the resistors' sheet mismatch and the tap and leg ratios.
+     - blocks output_voltage
+     - Every core and output resistor is the same rhigh segment, leg A is four leg-B strings, the
+       loads are 8 1/3 segments.
+     - threshold and regulation benches at 30 samples
+     - Open: VREF sigma 7.4 mV at tt against 3.5 mV; rising threshold 1.978 to 2.134 V at tt and fast_hot, and most slow_cold samples close during the power-up
+   * - R20
+     - An RC-filtered copy of the mirror gate for VREFL and VREFR would carry storage ripple
+       through the resistor's substrate capacitance.
+     - blocks the reference rejection row
+     - Every output copies the one mirror gate.
+     - reference_loop (VSTO to VREFL at 10 kHz), rejection bench
+     - Met: 58.1 to 63.1 dB from storage to VREFL at 10 kHz, and rejection_10k 32.1 dB or more
+   * - R21
+     - BGOK from a headroom replica alone spreads by about 0.6 V over corners.
+     - blocks the BGOK window
+     - BGOK in the bandgap is the headroom replica AND the start-up's release AND the amplifier's
+       balance. The monitor adds a third tap (0.333, falling near 1.73 V) against VREFM.
+     - ramp bench at every corner, threshold bench from power-up
+     - Open: no early closing at tt and slow_cold on the ramp (2.122 and 2.134 V), but 1.188 V at fast_hot, where a core that has not started reads as ready
+   * - R22
+     - ngspice's default operating point could land in the core's low-current state, and an AC
+       bench would then pass on a dead reference.
+     - false passes
+     - optran alone, and every such bench fails its run when VREFM at the operating point is
+       outside 0.600 V +/-5 %.
+     - reference_loop, regulation, rejection, loop, pulsed
+     - Fix built in every one of those benches
+   * - P3
+     - The reference_loop bench took the current-injection term of Tian's method with the wrong
+       sign, and read 66 to 86 deg where a transient step showed about 35 deg.
+     - false pass on reference_loop
+     - Sign corrected and checked against the exact loop gain of a test loop.
+     - reference_loop bench
+     - Fix built; the regulator's loop bench was already right

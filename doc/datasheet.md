@@ -42,9 +42,11 @@ When storage falls through about 1.90 V, SWON falls. PGOOD falls within a few ns
 VOUT-domain copy of SWON, which clears the sequencer and drops READY. VOUT then decays through the
 load.
 
-From empty storage the bandgap needs about 110 us to settle, and BGOK, which enables the monitor,
-waits for it. At 5 klux storage then sits near its open-circuit voltage, so the first closing comes
-at about 2.27 V rather than 2.10 V. Section 5 lists this as open.
+From empty storage the bandgap starts near 1.2 V and reaches 1 % of its value 3 to 10 us after
+storage has passed 2.00 V. BGOK, which enables the monitor, waits for the amplifier to balance, so
+the first closing comes at about 2.25 V rather than 2.10 V. After a light-off the reference keeps
+running down to about 1.4 V, and the switch closes again near 2.17 V at tt. Section 5 lists the cold
+start as open.
 
 ## 4. Functions
 
@@ -72,18 +74,20 @@ The results of the last sign-off run are tabulated in section 2 of the README, w
 the status of each row. Every row that is not met, with its best figure and its reason, is listed
 in signoff/pending. The main open items are these:
 
-- the bandgap settles about 110 us after a cold start, so the first closing comes late;
-- the bandgap's loop is too slow to follow storage when it climbs back from 1.4 V, so the closing
-  after a long light-off comes at about 2.22 V;
-- the bandgap's rejection (30 dB) sets the regulator's rejection at 10 kHz (22.8 dB against 26 dB);
-- the bandgap's mirrors are not sized for matching, so thresholds and output spread far beyond their
-  budgets over 30 samples;
-- ngspice does not converge on the operating point of the bandgap and regulator together at many
-  points, and some transients stop with 'timestep too small' at the slow and fast corners.
+- from a cold start the reference reaches 1 % only 3 to 10 us after storage has passed 2.00 V, so the
+  first closing comes at 2.20 to 2.26 V and power-good at slow_cold 24.9 us after the crossing;
+- at slow_cold the start-up overshoots, the reference dips after it and BGOK lets the monitor act,
+  so most mismatch samples close the switch during the power-up, and half of the regulator's
+  samples keep a reference near a fifth of its value;
+- at fast_hot the switch conducts at 1.19 V on the slow ramp, where the start-up lets go before the
+  core has started;
+- the reference spreads with 7.4 mV sigma, so the thresholds and the output leave their limits in
+  some samples;
+- the step of VREFM at closing is 16 to 17 mV against 5 mV.
 
 ## 6. Simulation conditions
 
-Every simulation uses `method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-14 klu`. The shunt capacitance
+Every simulation uses `method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-14 trtol=1 klu`. The shunt capacitance
 puts 10 fF on every node, which stands for the wire load that the schematics lack. It is also what
 lets ngspice through the clock edges of the kit's standard cells (doc/notes/simulation-stalls.md).
 The whole-macro benches run the sequencer as the synthesised netlist of kit cells at transistor
