@@ -70,7 +70,8 @@ more (46 dB), the regulator's gate margin at 150 uA is 0.113 V at slow_cold, pow
 as storage passes 2.00 V (0.28 to 1.37 % after a light-off, 34 to 39 % from cold), the first closing
 from cold (2.199 to 2.263 V) and the step of VREFM at closing (16 to 17 mV) are open.
 
-The sign-off run took 27 minutes on 8 cores (182 CPU minutes).
+The sign-off run took 27 minutes on 8 cores (182 CPU minutes). The whole of CI, from an empty HOME on
+a clean clone of the same cells and benches, took 1,625 s and ended SIGNOFF OPEN.
 
 ## 3. Use
 
