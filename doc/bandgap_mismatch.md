@@ -13,6 +13,7 @@ given below in volts.
 | fast_hot | 0.5793 to 0.6154 | 0.00786 | 0.00722 | 0.00751 |
 
 The sigma is about 7.5 mV at every corner, twice the 3.5 mV that the budgets of the rising
-threshold and the output assume, and the three outputs move largely together, so most of the spread
-comes from the core rather than from the output mirrors. Every sample started on this step, including
+threshold and the output assume. VREFM and VREFL move largely together over the samples (correlation
+0.93, 0.91 and 0.95 at tt, slow_cold and fast_hot, with 2.8, 3.4 and 2.5 mV sigma of their
+difference), so most of the spread comes from the core rather than from the output mirrors. Every sample started on this step, including
 slow_cold, where the slower charge from the solar cell leaves many samples stuck.
