@@ -79,6 +79,10 @@ if fb_ugf < 0
 end
 let fb_pm = -1000
 meas ac fb_pm  find tph at=fb_ugf
+if fb_pm < -999
+  echo "Error: FB break has no phase at its crossing"
+  quit 1
+end
 meas ac fb_dc_db find tdb at=100
 let phase_margin_deg = fb_pm - 360*floor((fb_pm + 180)/360)
 let ugf_khz = fb_ugf/1000
@@ -106,6 +110,10 @@ if gate_ugf < 0
 end
 let gate_pm = -1000
 meas ac gate_pm  find tph at=gate_ugf
+if gate_pm < -999
+  echo "Error: GATE break has no phase at its crossing"
+  quit 1
+end
 let phase_margin_deg = gate_pm - 360*floor((gate_pm + 180)/360)
 let gate_ugf_khz = gate_ugf/1000
 echo "phase_margin_deg = $&phase_margin_deg"

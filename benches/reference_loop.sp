@@ -48,7 +48,12 @@ if unity_hz < 0
   echo "Error: the reference loop has no unity-gain crossing"
   quit 1
 end
+let phase_at_unity = -1000
 meas ac phase_at_unity find loop_deg when loop_db=0 fall=1
+if phase_at_unity < -999
+  echo "Error: the reference loop has no phase at its crossing"
+  quit 1
+end
 let phase_margin_deg = 180 + phase_at_unity
 echo "phase_margin_deg = $&phase_margin_deg"
 
