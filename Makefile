@@ -8,9 +8,9 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/cunagate.toml
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all setup sequencer sequencer-bench test proof signoff bandgap-record clean
+.PHONY: all setup sequencer sequencer-bench layout layout-picture test proof signoff bandgap-record clean
 
-all: sequencer
+all: sequencer layout
 
 # ------------------------------------------------------------------------------------------------------
 # Set-up
@@ -35,6 +35,20 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv flow/synth.tcl scripts/netlist
 	    $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top sequencer --ports CLK,EN,PGOOD,READY
 
 # ------------------------------------------------------------------------------------------------------
+# LDO core layout
+# ------------------------------------------------------------------------------------------------------
+# The GDS is built, never committed. Each build also runs the project's own check of LU.b and of
+# the spacing beside wide lines.
+layout: build/gds/ldo_core.gds
+	$(PYTHON) scripts/layout_rules.py build/gds/ldo_core.gds
+
+build/gds/ldo_core.gds: layout/ldo_core.py $(VENV)/.installed
+	$(PYTHON) layout/ldo_core.py $@
+
+layout-picture: build/gds/ldo_core.gds
+	$(PYTHON) layout/ldo_core.py $< --png doc/ldo_core.png
+
+# ------------------------------------------------------------------------------------------------------
 # Sequencer benches in Icarus
 # ------------------------------------------------------------------------------------------------------
 sequencer-bench: build/sequencer/tb.vvp build/sequencer/reset_tb.vvp
@@ -52,20 +66,28 @@ build/sequencer/reset_tb.vvp: tests/sequencer_reset_tb.sv rtl/sequencer.sv
 # ------------------------------------------------------------------------------------------------------
 # Tests, proof and sign-off
 # ------------------------------------------------------------------------------------------------------
-test: sequencer sequencer-bench
+test: sequencer sequencer-bench layout
 	$(PYTHON) -m pytest -q tests
 
-proof: sequencer
+proof: sequencer layout
 	signoff sim $(CONFIG) proof --corner tt --samples 0
 
-signoff: sequencer
+signoff: sequencer layout
 	signoff run $(CONFIG)
 
 # Bandgap alone, 30 samples at each corner, for the datasheet. Outside CI; the spread it prints is
 # recorded in doc/bandgap_mismatch.md with the date of the run.
-bandgap-record: sequencer
+bandgap-record: sequencer layout
 	signoff sim $(CONFIG) startup --corner tt,slow_cold,fast_hot --samples 30 --at ramp_us=1 \
 	    --out build/signoff/bandgap-record | grep mismatch
+
+# Each block's shortest bench once at the crossed corners of flow/crossings.toml, two runs at a
+# time, outside CI. The table goes to doc/crossings.md with the date of the run.
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+crossings: sequencer layout
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build

@@ -34,7 +34,9 @@ Xln    swn    swon   0      0      sg13_hv_nmos w=0.5u l=0.45u
 .control
 set num_threads=1
 save v(vsto) v(vrefm) v(vrefl) v(vrefr) v(bgok)
-tran 0.2u 1400u 0 1u
+* A 1 us maximum step stopped the 1 ms ramp with "timestep too small" in the npn13G2 at
+* slow_cold and fast_hot.
+tran 0.2u 1400u 0 0.25u
 meas tran vrefm_v find v(vrefm) at=1400u
 meas tran vrefl_v find v(vrefl) at=1400u
 meas tran vrefr_v find v(vrefr) at=1400u

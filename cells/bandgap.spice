@@ -68,10 +68,10 @@ XMB1  NB     MG     VSTO   VSTO  sg13_hv_pmos w=6u   l=17u      ; 102 um2, 0.27 
 
 * legs
 * Leg A is four leg-B strings in parallel, so RA is exactly RB/4 and both taps sit at 8/14.
-XLA1  NA     TA     LA1    VSS    bandgap_leg
-XLA2  NA     TA     LA2    VSS    bandgap_leg
-XLA3  NA     TA     LA3    VSS    bandgap_leg
-XLA4  NA     TA     LA4    VSS    bandgap_leg
+XLA1  NA     TA     LA     VSS    bandgap_leg
+XLA2  NA     TA     LA     VSS    bandgap_leg
+XLA3  NA     TA     LA     VSS    bandgap_leg
+XLA4  NA     TA     LA     VSS    bandgap_leg
 XLB   NB     TB     TBH    VSS    bandgap_leg                    ; 2.08 Mohm, 14 segments
 
 * PTAT resistor
@@ -270,21 +270,57 @@ XCw2  MG     VSS           cparasitic   c=5f
 * Start-up
 * ------------------------------------------------------------------------------------------------------
 
-* A weak pull-up raises STUP while the core current is low. STUPB then charges AMPOUT, and the clamp
-* holds it near the driver's operating level, so the core starts close to its current and the
-* amplifier takes over with little to correct. Once released, the pull-down doubles, so the start-up
-* does not fire again on a dip of the running core. A stronger hold left a core that had died at low
-* storage without a start-up at fast_hot.
+* A weak pull-up raises STUP while the core current is low, and STUP sets PRE. While PRE is high a
+* resistor charges AMPOUT into a clamp, so the start-up current follows the core's own resistor
+* corner. PRE is cleared only once the core check passes and the amplifier's diode side carries a
+* quarter of its tail. Below about two thirds of the target at -40 C the diodes carry almost
+* nothing, the taps match and the amplifier cannot tell which way to go, so a release on current
+* alone left the core crawling up from a fifth of its current. The wait for the diode side lets the
+* load mirror charge its 2 pF of gate before the amplifier takes over.
 XMS1  STUP1  VSS    VSTO   VSTO  sg13_hv_pmos w=0.5u l=50u
 XMS2  STUP   VSS    STUP1  VSTO  sg13_hv_pmos w=0.5u l=50u
-XMS3  STUP   NBIAS  VSS    VSS   sg13_hv_nmos w=4u   l=4u       ; releases near half the core current
+XMS3  STUP   NBIAS  VSS    VSS   sg13_hv_nmos w=4u   l=4u       ; falls near half the core current
 XMS4  STUP   NBIAS  SH     VSS   sg13_hv_nmos w=4u   l=4u       ; hysteresis
 XMS5  SH     STUPB  VSS    VSS   sg13_hv_nmos w=1u   l=1u
 XMS6  STUPB  STUP   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
 XMS7  STUPB  STUP   VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
-XMS8  AMPOUT STUPB  VSTO   VSTO  sg13_hv_pmos w=1u   l=10u      ; about 1 uA, 2.5 uA at slow_cold
-XMS9  AMPOUT AMPOUT CLMP   VSS   sg13_hv_nmos w=6u   l=6u       ; twice the driver's width
-XMS10 CLMP   STUP   VSS    VSS   sg13_hv_nmos w=1u   l=1u
+
+* PREB = NOT(STUP OR (PRE AND (CBAD OR BAL))), set-dominant
+XMS13 PREB   STUP   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMS14 PREB   PRE    NP     VSS   sg13_hv_nmos w=0.5u l=1u
+XMS15 NP     CBAD   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMS21 NP     BAL    VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMS16 PREB   STUP   PP     VSTO  sg13_hv_pmos w=1u   l=1u
+XMS17 PP     PRE    VSTO   VSTO  sg13_hv_pmos w=1u   l=1u
+XMS18 PP     CBAD   PQ     VSTO  sg13_hv_pmos w=1u   l=1u
+XMS22 PQ     BAL    VSTO   VSTO  sg13_hv_pmos w=1u   l=1u
+XMS19 PRE    PREB   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMS20 PRE    PREB   VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
+XCw6  PRE    VSS           cparasitic   c=2f
+XCw7  PREB   VSS           cparasitic   c=2f
+
+* precharge and clamp
+XMS8  PR0    PREB   VSTO   VSTO  sg13_hv_pmos w=2u   l=1u
+XRP1  PR0    AMPOUT VSS    rhigh  w=1u   l=100u                 ; one segment, 6 uA at 1.8 V
+XMS9  AMPOUT AMPOUT CLMP   VSS   sg13_hv_nmos w=8u   l=6u       ; 2.7 times the driver width
+XMS10 CLMP   PRE    VSS    VSS   sg13_hv_nmos w=1u   l=1u
+
+* ------------------------------------------------------------------------------------------------------
+* Core check
+* ------------------------------------------------------------------------------------------------------
+
+* VREFM against the upper tap of leg A (10/14 of the diode node). While the diodes conduct, LA sits
+* near 0.71 VBE, below VREFM. While they carry little, leg A alone sets LA at 10 segments times the
+* branch current, above VREFM at 8 1/3, so the check fails at any current in that state. It passes
+* above about 85 % of the core current at -40 C, 70 % at 25 C and 55 % at 85 C.
+XMC1  CT     MG     VSTO   VSTO  sg13_hv_pmos w=0.35u l=2u      ; 250 nA
+XMC2  CD     VREFM  CT     CT    sg13_hv_pmos w=2u   l=4u
+XMC3  CO     LA     CT     CT    sg13_hv_pmos w=2u   l=4u
+XMC4  CD     CD     VSS    VSS   sg13_hv_nmos w=1u   l=4u
+XMC5  CO     CD     VSS    VSS   sg13_hv_nmos w=1u   l=4u
+XMC6  CBAD   CO     VSS    VSS   sg13_hv_nmos w=0.5u l=1u      ; CO high when VREFM is above LA
+XMC7  CBAD   CO     VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
+XCw5  CO     VSS           cparasitic   c=2f
 
 * ------------------------------------------------------------------------------------------------------
 * BGOK
@@ -303,21 +339,22 @@ XMH7  BQ     NBIAS  VSS    VSS   sg13_hv_nmos w=2u   l=4u       ; trips at 80 % 
 XCw3  BQ     VSS           cparasitic   c=2f
 
 * amplifier balance
-* While the core current is short of its target, the diode side of the amplifier carries less than
-* 40 % of the tail, and BAL goes high. This holds BGOK low through the slow climb after the start-up
-* lets go, when VREFM is still low.
+* BAL stays high while the diode side of the amplifier carries less than a quarter of the tail,
+* as it does while the amplifier is still pulling the core up.
 XMBP  BAL    MG     VSTO   VSTO  sg13_hv_pmos w=0.5u l=7u       ; a tenth of the tail
-XMBN  BAL    X1     VSS    VSS   sg13_hv_nmos w=2.5u l=30u      ; a quarter of the diode side
+XMBN  BAL    X1     VSS    VSS   sg13_hv_nmos w=4u   l=30u      ; 0.4 of the diode side
 XCw4  BAL    VSS           cparasitic   c=2f
 
-* BGOK = BQ AND NOT STUP AND NOT BAL. The monitor adds the storage level to it.
+* BGOK = BQ AND NOT PRE AND NOT CBAD AND NOT BAL. The monitor adds the storage level to it.
 XMG1  BQB    BQ     VSS    VSS   sg13_hv_nmos w=0.5u l=1u
 XMG2  BQB    BQ     VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
 XMG3  BGOK   BQB    VSS    VSS   sg13_hv_nmos w=0.5u l=1u
-XMG4  BGOK   STUP   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMG4  BGOK   PRE    VSS    VSS   sg13_hv_nmos w=0.5u l=1u
 XMG7  BGOK   BAL    VSS    VSS   sg13_hv_nmos w=0.5u l=1u
 XMG5  BGOK   BQB    NG1    VSTO  sg13_hv_pmos w=0.5u l=1u
-XMG6  NG1    STUP   NG2    VSTO  sg13_hv_pmos w=0.5u l=1u
-XMG8  NG2    BAL    VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
+XMG6  NG1    PRE    NG2    VSTO  sg13_hv_pmos w=0.5u l=1u
+XMG8  NG2    BAL    NG3    VSTO  sg13_hv_pmos w=0.5u l=1u
+XMG9  BGOK   CBAD   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
+XMG10 NG3    CBAD   VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
 
 .ends bandgap

@@ -41,8 +41,6 @@ XMN3  N1     N1     S3     VSS    sg13_hv_nmos w=16u  l=10u         ; 160 um2
 XMN4  X1     N1     S4     VSS    sg13_hv_nmos w=16u  l=10u
 XRS3  S3     VSS    VSS    rhigh  w=1.3u l=191u                     ; 200 kohm, 0.1 V at 0.5 uA
 XRS4  S4     VSS    VSS    rhigh  w=1.3u l=191u
-XCw1  X1     VSS           cparasitic c=2f                          ; estimated wire load
-XCw2  TAIL   VSS           cparasitic c=2f
 
 * compensation
 * X1 faces the Miller capacitor and a capacitor to ground. The ratio of the two sets the inner loop's
@@ -63,7 +61,6 @@ XRS5  S5     VSS    VSS    rhigh  w=0.5u l=35u                      ; 100 kohm
 XMP6  D6     D6     VSW    VSW    sg13_hv_pmos w=2u   l=0.45u       ; short for a fast mirror pole
 XMP7  EO     D6     VSW    VSW    sg13_hv_pmos w=4u   l=0.45u       ; 2 uA into the load
 XREO  EO     VSS    VSS    rhigh  w=0.5u l=110u                     ; 360 kohm, EO pole near 15 MHz
-XCw3  EO     VSS           cparasitic c=2f
 
 * ------------------------------------------------------------------------------------------------------
 * Follower
@@ -71,25 +68,26 @@ XCw3  EO     VSS           cparasitic c=2f
 
 XMPF  VSS    EO     GDRV   GDRV   sg13_hv_pmos w=8u   l=0.45u       ; own n-well, weak inversion
 XMPS  GDRV   PBIAS  VSW    VSW    sg13_hv_pmos w=15u  l=1u          ; 3 uA, GATE pole near 25 MHz
-XCw4  GDRV   VSS           cparasitic c=2f
 
 * ------------------------------------------------------------------------------------------------------
 * Pass device
 * ------------------------------------------------------------------------------------------------------
 
 XMPP  VOUT   GATE   VSW    VSW    sg13_hv_pmos w=200u l=0.45u ng=20 ; 150 uA at 0.9 V, ss, -40 C
-XCw5  GATE   VSS           cparasitic c=2f
-XCw6  VOUT   VSS           cparasitic c=2f
 
 * ------------------------------------------------------------------------------------------------------
 * Hold at wake
 * ------------------------------------------------------------------------------------------------------
 
-* HOLDB stays low until the bias mirror outruns the unit sink, and both EO and GDRV sit at VSW until then.
+* HOLDB stays low until the bias mirror outruns the unit sinks, and both EO and GDRV sit at VSW until then.
 * Pulling EO up as well keeps the follower off, so the hold does not fight it.
-XMPH1 HOLDB  PBIAS  VSW    VSW    sg13_hv_pmos w=1u   l=1u          ; 200 nA against 100 nA
-XMNH1 HOLDB  NBIAS  VSS    VSS    sg13_hv_nmos w=1u   l=4u
-XCH   HOLDB  VSS           cap_cmim w=4.5u l=4.5u                   ; 30 fF, release about 0.3 us after bias
+* HOLD, HOLDD and VSW step up when the switch closes and reach HOLDB through about 60 fF of wiring.
+* XCH is large against that to keep HOLDB from starting near half of VSW, which let VREFS go early
+* and wound the amplifier up behind the hold. The hold currents scale with XCH to keep the release
+* near 1 us.
+XMPH1 HOLDB  PBIAS  VSW    VSW    sg13_hv_pmos w=5u   l=1u          ; 1 uA, releases at a fifth of the bias
+XMNH1 HOLDB  NBIAS  VSS    VSS    sg13_hv_nmos w=2u   l=4u          ; two unit sinks, 200 nA
+XCH   HOLDB  VSS           cap_cmim w=14u l=14u                     ; 0.3 pF, kick from the wiring below 0.2 of VSW
 XMPH2 EO     HOLDB  VSW    VSW    sg13_hv_pmos w=1u   l=0.45u
 XMPH3 GDRV   HOLDB  VSW    VSW    sg13_hv_pmos w=2u   l=0.45u
 * X1 is pulled high as well, which is the pass-off side. Left to the pair's offset it sat low and
@@ -104,11 +102,11 @@ XMND  VREFS  HOLD   VSS    VSS    sg13_hv_nmos w=0.5u l=2u          ; long, leak
 
 * The hold lifts X1, and through the pair the tail and N1, close to VSW. The load's source resistors
 * would then let those nodes down at only 0.3 V/us and delay the soft start, so they are shorted
-* through the hold and for about 1 us after it, timed by a 100 nA sink into 0.1 pF.
+* through the hold and for about 2 us after it, timed by a 300 nA sink into 0.2 pF.
 XMPD  HOLDD  HOLDB  VSW    VSW    sg13_hv_pmos w=0.5u l=0.45u
 XMND1 HOLDD  HOLDB  HD     VSS    sg13_hv_nmos w=0.5u l=0.45u
-XMND2 HD     NBIAS  VSS    VSS    sg13_hv_nmos w=1u   l=4u          ; unit sink, 100 nA
-XCHD  HOLDD  VSS           cap_cmim w=8u l=8u                       ; 0.1 pF, about 1.3 us at 2.1 V
+XMND2 HD     NBIAS  VSS    VSS    sg13_hv_nmos w=3u   l=4u          ; three unit sinks, 300 nA
+XCHD  HOLDD  VSS           cap_cmim w=11.5u l=11.5u                 ; 0.2 pF, three times its wiring
 XMBS3 S3     HOLDD  VSS    VSS    sg13_hv_nmos w=2u   l=0.45u
 XMBS4 S4     HOLDD  VSS    VSS    sg13_hv_nmos w=2u   l=0.45u
 

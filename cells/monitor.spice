@@ -12,10 +12,14 @@
 XRT   VSTO   TAPH   VSS   rhigh  w=0.5u l=925u                   ; 2.73 Mohm
 XRH   TAPH   TAPB   VSS   rhigh  w=0.5u l=20u                    ; 65 kohm, BGOK falls near 1.72 V
 XRL   TAPB   TAPF   VSS   rhigh  w=0.5u l=25u                    ; 80 kohm, BGOK rises near 1.80 V
-XRM   TAPF   TAPR   VSS   rhigh  w=0.5u l=41u                    ; 121 kohm, sets the hysteresis
+XRM   TAPF   TAPR   VSS   rhigh  w=0.5u l=43u                    ; 127 kohm, sets the hysteresis
 XRB   TAPR   VSS    VSS   rhigh  w=0.5u l=406u                   ; 1.2 Mohm, rising ratio 0.2857
 XCw1  TAPR   VSS          cparasitic   c=2f                      ; estimated wire load
 XCw2  TAPF   VSS          cparasitic   c=2f
+* The string's own capacitance to the substrate delays the taps by about 0.3 us, which at the
+* 75 mV/us of a relight put 25 mV on the closing. The capacitor across the top resistor
+* compensates the string.
+XCT   VSTO   TAPH         cap_cmim     w=12u l=12u               ; about 0.2 pF
 
 * The tap follows SWON, so an enable that is low holds the rising ratio.
 XMSR  INP    SWONB  TAPR  VSS   sg13_hv_nmos w=0.5u l=0.5u
@@ -56,10 +60,14 @@ XMJ2  OL     INB    SL    SL    sg13_hv_pmos w=2u  l=4u
 XMK1  DL     DL     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 XMK2  OL     DL     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 XMK3  LEVEL  OL     VSS   VSS   sg13_hv_nmos w=0.5u l=1u
-* The pull-up is slow on purpose. When the bias first arrives, the output stage would otherwise rise
-* before the first stage has settled and pass a glitch into the enable.
+* The pull-up is slow on purpose, and LEVEL is held low until BGOK is high. Both comparators
+* may still read a reference that BGOK has only just passed, so LEVEL, and with it the enable,
+* rises about 1 us after BGOK, once the reference has moved to its value.
 XMK4  LEVEL  PB     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u         ; 100 nA
-XCL   LEVEL  VSS          cap_cmim     w=4u  l=4u                ; 24 fF, about 0.3 us to rise
+XCL   LEVEL  VSS          cap_cmim     w=8u  l=8u                ; 96 fF, about 1 us to rise
+XMK7  LEVEL  BGOKB  VSS   VSS   sg13_hv_nmos w=0.5u l=1u
+XMK8  BGOKB  BGOK   VSS   VSS   sg13_hv_nmos w=0.5u l=1u
+XMK9  BGOKB  BGOK   VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
 XMK5  LEVELB LEVEL  VSS   VSS   sg13_hv_nmos w=0.5u l=1u
 XMK6  LEVELB LEVEL  VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
 

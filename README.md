@@ -35,8 +35,9 @@ the regulator, power-good and the sequencer live behind the switch.
 ## 2. Results
 
 The figures below come from `signoff run signoff/cunagate.toml` on the schematic, run on 2026-12-24
-at the corners tt (2.1 V, 25 C), slow_cold (ss, 1.85 V, -40 C) and fast_hot (ff, 2.5 V, 85 C). No
-block is drawn yet, so no figure comes from an extracted layout, and the model is not built. The CI run
+at the corners tt (2.1 V, 25 C), slow_cold (ss, 1.85 V, -40 C) and fast_hot (ff, 2.5 V, 85 C). The
+LDO core was not drawn at that run, so no figure in the table comes from an extracted layout, and the
+model is not built. doc/ldo_core_layout.md gives the drawn core's own figures. The CI run
 of each commit prints its own figures. Every row that is not met stands in `signoff/pending` with its
 reason.
 
@@ -83,10 +84,12 @@ make proof
 make test
 ```
 
-`make signoff` runs the whole sign-off. The project needs `signoff`, the sign-off tool installed on
-the design machines, together with ngspice, Yosys, Icarus Verilog and the IHP SG13G2 kit in
-`$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row that is not
-met or not built is listed with its reason in `signoff/pending`, and CI prints that list.
+`make layout` draws the LDO core into build/gds/ldo_core.gds and checks it with the project's own
+rule script, and `make test` does so first. `make signoff` runs the whole sign-off. The project
+needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Yosys,
+Icarus Verilog and the IHP SG13G2 kit in `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is
+signed off. Until then, every row that is not met or not built is listed with its reason in
+`signoff/pending`, and CI prints that list.
 
 ## 4. Files
 
@@ -98,7 +101,8 @@ The repository is laid out as below.
 | rtl/ | sequencer.sv |
 | benches/ | one ngspice deck a bench, the solar cell and the bench loads |
 | measure/ | measurement scripts that benches call |
-| signoff/ | cunagate.toml, the locked cunagate.limits.toml, pending |
-| flow/, scripts/ | sequencer synthesis and its SPICE writer |
+| signoff/ | cunagate.toml and ldo_core.toml with their locked limits, pending |
+| layout/ | ldo_core.py, the klayout.db script that draws the LDO core |
+| flow/, scripts/ | sequencer synthesis and its SPICE writer, the project's own layout rule check |
 | tests/ | tests of the scripts, cases written here, planted faults |
 | doc/ | design review, design notes |

@@ -17,3 +17,14 @@ not.
 `trtol=1` joins the sign-off's spice options, which tightens the truncation-error estimate instead of
 loosening a tolerance. With it the threshold, startup and ramp decks ran through at tt, and the
 threshold deck ran in 17 s instead of 52 s.
+
+## Recurrence with the core check
+
+With the start-up latch and the core check, the startup deck stopped again at 621 us (tt and
+slow_cold, 1 ms ramp) and one threshold sample at slow_cold at 15.7 us, both in XQA01. Each stop
+fell at the same time whatever itl4, maxord or gmin was set to. Two changes mend them. The latch
+nodes PRE and PREB carry an estimated wire load of 2 fF each, which let the threshold sample run.
+The sign-off's options now hold abstol=1e-11 and vntol=1e-5 as well, which let the startup deck run
+at no cost in time. chgtol=1e-16 did the same but made the threshold deck 45 % slower. At 10 pA and
+10 uV the tolerances stay far below the currents and thresholds that the benches resolve (a
+threshold sample moved by 0.06 mV).
