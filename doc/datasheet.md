@@ -87,7 +87,7 @@ in signoff/pending. The main open items are these:
 
 ## 6. Simulation conditions
 
-Every simulation uses `method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-14 trtol=1 klu`. The shunt capacitance
+Every simulation of signoff/cunagate.toml uses `method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-14 trtol=1 klu`. The shunt capacitance
 puts 10 fF on every node, which stands for the wire load that the schematics lack. It is also what
 lets ngspice through the clock edges of the kit's standard cells (doc/notes/simulation-stalls.md).
 The whole-macro benches run the sequencer as the synthesised netlist of kit cells at transistor
