@@ -14,8 +14,9 @@ P2. The plan was fixed for each finding, and no limit of the specification was e
 -----------
 
 The table below lists each finding with its failing case, its severity, the fix and the bench or
-test that covers it. The last column gives the result of the current design on the schematic, from
-`signoff run signoff/cunagate.toml` and the single-corner runs named in the design notes.
+test that covers it. The last column gives the result of the current design from the whole
+`signoff run signoff/cunagate.toml` of 2026-12-24 named in the README's results: the LDO core extracted
+from its layout, every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +38,7 @@ test that covers it. The last column gives the result of the current design on t
        BGOK is low. The tap follows SWON, never the raw comparator.
      - ramp bench with a 1 ms hold at 1.65 V; startup bench prints the least VREFM - 0.2857 VSTO
        while BGOK is high
-     - Fix built. At tt the least margin is +1.1 mV on a 1 ms ramp and -1.3 mV on a 1 us ramp, where storage stops at 2.098 V. The ramp bench closes no lower than 2.132 V at tt
+     - Fix built. The ramp bench closes no lower than 2.110 V (fast_hot) in the whole run
    * - R2
      - slow_cold, VSTO 1.85 V, 100 uA. The second-stage floor and the follower left the pass
        device 0.77 V of drive, below its cold threshold.
@@ -45,14 +46,14 @@ test that covers it. The last column gives the result of the current design on t
      - Floor, follower and pass source-gate voltage budgeted within 1.80 V. Follower in weak
        inversion in its own n-well, pass device sized for 150 uA at 0.9 V in ss at -40 C.
      - regulation bench prints the gate margin above the driver floor; own row at 150 uA
-     - Open: the amplifier output is 0.079 V below its floor at slow_cold, 1.85 V, 150 uA
+     - Met: the amplifier output is 0.113 V above its floor at slow_cold, 1.85 V, 150 uA
    * - R3
      - Every npn13G2 instance draws its own 10 % IS mismatch, so 1 against 8 single devices gives
        VREF about 2.7 % sigma and moves the rising threshold about 120 mV.
      - blocks rise_threshold, output_voltage
      - 16 unit instances against 128, 4:1 branch currents, budgets recomputed.
      - threshold and regulation benches, 30 samples; own row of 30 bandgap-alone samples
-     - Open: 16 to 128 units are built, but the bandgap mirrors were not sized for matching, and the rising threshold spans 1.83 to 2.28 V over 90 samples
+     - Open: 16 to 128 units are built; the rising threshold spans 1.984 to 2.173 V over 90 samples (see R14)
    * - R4
      - Nested Miller compensation from VOUT to both amplifier nodes put the output pole near the
        unity-gain frequency at fast_hot, 10 uA, and the loop rang at 250 kHz.
@@ -60,35 +61,35 @@ test that covers it. The last column gives the result of the current design on t
      - One Miller capacitor from VOUT to X1, a low-impedance second stage, feed-forward across
        the upper feedback resistor.
      - loop bench at 10, 30 and 100 uA; 10 uA load step in the pulsed bench
-     - Met where the operating point converged: 66 to 93 deg at 10 and 30 uA at tt; 53 deg at 100 uA in a single run made before the hold pull-up on X1
+     - Met on the extracted core: 49.3 deg or more over both breaks, 10 to 100 uA, at every corner
    * - R5
      - The Miller capacitor ties the gate to VOUT, so tracking of VSW adds almost nothing; at a
        150 kHz unity-gain frequency the rejection at 10 kHz is 23.8 dB.
      - risks rejection_10k
      - Rejection budgeted from loop gain alone, with a 250 to 350 kHz unity-gain frequency.
      - rejection bench
-     - Met by the loop alone: 38 dB at tt with an ideal reference, in a single run made during design
+     - Met on the extracted core: rejection_10k 32.0 dB or more at every corner, with the bandgap on the same source
    * - R6
      - The reference reaches VOUT at a gain of 2 and had no share of the rejection budget.
      - blocks rejection_10k
      - VSTO to VREFL rejection of at least 46 dB, cascoded branches, a capacitor from the mirror
        gates to VSTO; the bandgap sits on the same AC source in the rejection bench.
      - rejection bench with the bandgap; own row of the bandgap-alone rejection
-     - Open: 30 dB for the bandgap alone; 22.8 dB with it on the same source at tt, in a single run made before the hold pull-up on X1
+     - Met: 57.6 dB or more from storage to VREFL at 10 kHz, and rejection_10k 32.0 dB or more with the bandgap on the same source
    * - R7
      - With no soft start the amplifier drives GATE to its floor at wake and VOUT follows VSW
        to about 2 V for 2.5 us.
      - risks proof, overvoltage on the load
      - GATE held at VSW until the amplifier is biased, soft-started reference of about 1 us.
      - wake bench (own row of the peak VOUT) and proof bench
-     - Met at tt: peak VOUT 1.216 V in the wake bench, 1.222 V in the proof; a windup at the hold release first gave 1.57 V
+     - Met: peak VOUT 1.228 V or less in the wake bench at every corner
    * - R8
      - The LDO pair and power_good inject 0.3 to 0.5 pC into a shared reference as VSW rises,
        against 46 mV of margin on the falling tap, so the switch chatters.
      - risks proof, wake_time
      - Separate bandgap branches for the monitor and for the switched side.
      - wake bench (own row of the VREFM excursion); proof bench refuses a chattering cycle
-     - Open: VREFM moves 17 mV around a wake at tt, mostly with storage itself; the step at closing alone is under 1 mV
+     - Open: VREFM moves 16.7 to 17.4 mV peak to peak from just before closing to 5 us after, against 5 mV; the proof gives two correct gated cycles at every corner
    * - R9
      - A power_good comparator supplied from VSW is starved when VSW collapses at disconnection,
        and PGOOD can float high while VOUT sags.
@@ -96,21 +97,21 @@ test that covers it. The last column gives the result of the current design on t
      - Comparator supplied from VSTO and biased only while SWON is high; PGOOD gated by a VOUT
        copy of SWON.
      - proof bench; wake bench at 10 and 100 uA (own row of the PGOOD fall)
-     - Met at tt: PGOOD 1.5 ns and READY 2.2 ns after SWON in the proof
+     - Met: PGOOD falls 1.3 to 1.5 ns after SWON in the wake bench at every corner
    * - R10
      - The dark cell sinks 300 uA at 2.23 V, so storage keeps falling after the switch opens and a
        constant-current load drives VOUT below 0 V.
      - risks proof
      - Light-off timeline redone with the dark current; loads are MOS sinks.
      - proof bench: exactly two gated cycles, VOUT at least -50 mV
-     - Met at tt: VOUT stays above -4 mV; one of two gated cycles is correct, see proof
+     - Met: the proof gives exactly two correct gated cycles at every corner
    * - R11
      - The supply bench could take the active current with the switch still open.
      - minor
      - Closed state after a ramp to 2.3 V and back, open state on a rising approach, SWGATE
        checked in each.
      - supply bench
-     - Met at tt: 2.29 uA open and 10.85 uA closed, with SWGATE checked in each state
+     - Met at tt: 9.78 uA open and 18.9 uA closed, with SWGATE checked in each state
    * - R12
      - About 200 runs at 2 minutes each would take CI to 56 minutes.
      - risks the 30-minute CI aim
@@ -124,27 +125,14 @@ test that covers it. The last column gives the result of the current design on t
      - The loop bench breaks the loop at GATE as well and both margins are judged. EO and GATE
        poles placed against the inner crossover at 100 uA.
      - loop bench
-     - Met where the operating point converged: the GATE break is the lower of the two, 53 deg at 100 uA at tt in a single run made before the hold pull-up on X1
+     - Met on the extracted core: 49.3 deg or more over both breaks at every corner
    * - P2
      - A soft-start RC on VREFL pulls the power-good reference down, so PGOOD rises with VOUT
        near 0.9 V instead of 1.05 V.
      - risks defined wake-up
      - The soft start draws on a third bandgap branch (VREFR) of its own.
      - wake bench (own row of VOUT when PGOOD rises)
-     - Met at tt: PGOOD rises with VOUT at 1.081 V or more
-
-2. Review of the first landing
-------------------------------
-
-The first whole-macro landing was reviewed in the same way, with its benches rerun at single
-corners. The findings below trace its failures to the bandgap and to how the benches found their
-operating point. The last column gives the result of the rebuilt bandgap, from the runs named in
-the design notes and in signoff/pending.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 30 10 30 15 10
-
+     - Met: PGOOD rises with VOUT at 1.026 V or more at every corner
    * - id
      - failing case
      - severity
@@ -159,7 +147,7 @@ the design notes and in signoff/pending.
      - Bandgap rebuilt for a loop near 150 kHz at about 7 uA, with a start-up that precharges the
        amplifier output into a clamp at its operating level.
      - startup_cell bench (VREFM error as storage passes 2.00 V), wake and proof benches
-     - Open. Proof at tt and fast_hot gives two correct gated cycles, closing at 2.172 V after the 40 us light-off at tt; at slow_cold none. From cold the switch closes at 2.20 to 2.26 V and the VREFM error at 2.00 V is 34 to 39 %
+     - Met for the proof: two correct gated cycles at every corner. Open from cold at slow_cold: the VREFM error at 2.00 V is 19.5 % (1.59 % at tt, 0.41 % at fast_hot), the first closing 2.240 V and the wake-up 11.6 us; after the light-off the error is 0.52 % or less
    * - R14
      - 30 samples at tt: VOUT 1.070 to 1.317 V and a rising threshold of 1.83 to 2.28 V. The
        mirrors and the amplifier pair were sized for current, not for matching.
@@ -168,7 +156,7 @@ the design notes and in signoff/pending.
        load 300 um2 a side, every resistor from one segment. This is below the plan's 120 and
        650 um2, taken for the speed of the mirror gate and the taps.
      - threshold and regulation benches at 30 samples
-     - Open: VREF sigma 7.4 mV at tt against 3.5 mV; rising threshold 1.978 to 2.134 V at tt and fast_hot, and most slow_cold samples close during the power-up
+     - Open: VREF sigma about 7.5 mV against 3.5 mV; rising threshold 1.984 to 2.173 V with sample 4 of 30 outside at each corner, VOUT 1.157 to 1.244 V with two samples of 30 outside
    * - R15
      - The regulation bench's operating point failed or landed in the core's low-current state
        at several points, so 160 of 360 runs gave no value.
@@ -176,7 +164,7 @@ the design notes and in signoff/pending.
      - Operating point by a transient from power-up (optran) in every bench that holds the
        bandgap, no nodesets.
      - regulation, rejection, loop, pulsed, reference_loop benches
-     - Fix built: every tt and fast_hot sample gave a value; at slow_cold 58 of 120 regulation samples stop on the dead-reference check, a fault of the bandgap's start-up, not of the operating point
+     - Met: all 360 regulation runs gave a value, after a failed core check was made to restart the bandgap's start-up (57 slow_cold runs at 2.5 V had stopped on the dead-reference check)
    * - R16
      - The locked rows for decks driven by a ramp or the solar cell carried no reason, so four
        stand-in rows were needed.
@@ -200,28 +188,28 @@ the design notes and in signoff/pending.
      - Currents raised to about 7 uA: 0.5 uA a branch unit, 1.5 uA in the master, 1 uA tail,
        1.25 Mohm output loads with no filter on VREFM.
      - reference_loop at every corner, startup_cell
-     - Met for the loop: 143 kHz and 72 deg at tt, 67 deg at the other corners; the cold-start settling is open (R13)
+     - Met for the loop: 62.9 to 66.6 deg at every corner; the cold-start settling is open (R13)
    * - R19
      - The mismatch table left out the resistors' sheet mismatch and the tap and leg ratios.
      - blocks output_voltage
      - Every core and output resistor is the same rhigh segment, leg A is four leg-B strings, the
        loads are 8 1/3 segments.
      - threshold and regulation benches at 30 samples
-     - Open: VREF sigma 7.4 mV at tt against 3.5 mV; rising threshold 1.978 to 2.134 V at tt and fast_hot, and most slow_cold samples close during the power-up
+     - Open: VREF sigma about 7.5 mV against 3.5 mV, as under R14
    * - R20
      - An RC-filtered copy of the mirror gate for VREFL and VREFR would carry storage ripple
        through the resistor's substrate capacitance.
      - blocks the reference rejection row
      - Every output copies the one mirror gate.
      - reference_loop (VSTO to VREFL at 10 kHz), rejection bench
-     - Met: 58.1 to 63.1 dB from storage to VREFL at 10 kHz, and rejection_10k 32.1 dB or more
+     - Met: 57.6 to 62.3 dB from storage to VREFL at 10 kHz, and rejection_10k 32.0 dB or more
    * - R21
      - BGOK from a headroom replica alone spreads by about 0.6 V over corners.
      - blocks the BGOK window
      - BGOK in the bandgap is the headroom replica AND the start-up's release AND the amplifier's
        balance. The monitor adds a third tap (0.333, falling near 1.73 V) against VREFM.
      - ramp bench at every corner, threshold bench from power-up
-     - Open: no early closing at tt and slow_cold on the ramp (2.122 and 2.134 V), but 1.188 V at fast_hot, where a core that has not started reads as ready
+     - Met with a core check added to BGOK: no early closing on the ramp at any corner (2.110 to 2.129 V), and every threshold sample closes near the rising threshold. With storage stepped to 3.0 V at ss and -40 C, BGOK is high while the core overshoots, which the check does not see
    * - R22
      - ngspice's default operating point could land in the core's low-current state, and an AC
        bench would then pass on a dead reference.

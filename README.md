@@ -34,45 +34,62 @@ the regulator, power-good and the sequencer live behind the switch.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/cunagate.toml` on the schematic, run on 2026-12-24
-at the corners tt (2.1 V, 25 C), slow_cold (ss, 1.85 V, -40 C) and fast_hot (ff, 2.5 V, 85 C). The
-LDO core was not drawn at that run, so no figure in the table comes from an extracted layout, and the
-model is not built. doc/ldo_core_layout.md gives the drawn core's own figures. The CI run
-of each commit prints its own figures. Every row that is not met stands in `signoff/pending` with its
-reason.
+The figures below come from one whole `signoff run signoff/cunagate.toml`, made on 2026-12-24 on the
+cells and benches of this commit, at the corners tt (2.1 V, 25 C), slow_cold (ss, 1.85 V, -40 C) and
+fast_hot (ff, 2.5 V, 85 C). The LDO core in that run is the one extracted from its drawn layout
+(build/gds/ldo_core.gds), so output_voltage, rejection_10k, rejection_1m, undershoot, phase_margin and
+the other regulator rows come from the extraction; every other block is simulated from its schematic.
+The Python model is not built, so no figure comes from it. Rows under mismatch give the range over 30
+samples at each corner. The CI run of each commit prints its own figures, and every row that is not
+met stands in `signoff/pending` with its reason.
 
-| row | limit | figure | worst corner | status |
-|-----|-------|--------|--------------|--------|
-| rise_threshold | 2.02 to 2.18 V, 30 samples | 1.978 to 2.134 V at tt and fast_hot; 27 of 30 slow_cold samples near 1.69 V | all | open |
-| hysteresis | 175 to 225 mV, 30 samples | 178 to 198 mV at tt and fast_hot; slow_cold as above | slow_cold | open |
-| no_early_close | at least 2.02 V | 2.122 V tt, 2.134 V slow_cold, 1.188 V fast_hot | fast_hot | open |
-| survives_3v0 | 1.795 to 2.005 V | 1.898 to 1.905 V | all | met |
-| output_voltage | 1.164 to 1.236 V, 30 samples | 1.163 to 1.237 V at tt, 1.160 to 1.232 V at fast_hot; 58 of 120 slow_cold runs with a stuck reference | all | open |
-| rejection_10k | at least 26 dB | 32.1 dB | slow_cold | met |
-| rejection_1m (stretch) | at least 20 dB | 6.0 dB | slow_cold | not met |
-| undershoot | at most 80 mV | 28.6 mV | fast_hot | met |
-| phase_margin | at least 45 deg | 53.3 deg (both breaks, 10 to 100 uA) | fast_hot | met |
-| wake_time | at most 10 us | 9.1 us tt, 6.4 us fast_hot, 24.9 us slow_cold from cold; 5.1 to 9.8 us after a light-off | slow_cold | open |
-| active_current | at most 30 uA | 18.3 uA | tt | met |
-| off_current | at most 10 uA | 9.4 uA | tt | met |
-| off_current_low (stretch) | at most 4 uA | 9.4 uA | tt | not met |
-| proof_typical | 2 gated cycles | 2 | tt | met |
-| proof | 2 gated cycles | 2 at tt and fast_hot, 0 at slow_cold | slow_cold | open |
-| reference_startup | 0.57 to 0.63 V | 0.602 to 0.606 V | all | met |
-| reference_loop | at least 45 deg | 67.3 deg | fast_hot | met |
-| model_rejection | at most 3 dB | not built | | open |
-| sequencer_bench | 0 failures | 0 | RTL | met |
-| sequencer_reset | 0 unknowns | 0 | RTL | met |
-| flow_setup, flow_hold, flow_violations | no negative slack, no violation | not built | | open |
+| row | limit | tt | slow_cold | fast_hot | source | status |
+|-----|-------|----|-----------|----------|--------|--------|
+| rise_threshold | 2.02 to 2.18 V | 1.993 to 2.156 V | 2.004 to 2.173 V | 1.984 to 2.141 V | schematic | open, sample 4 of 30 outside at each corner |
+| hysteresis | 175 to 225 mV | 185.7 to 207.5 mV | 189.6 to 211.4 mV | 182.5 to 204.2 mV | schematic | met |
+| no_early_close | at least 2.02 V | 2.119 V | 2.129 V | 2.110 V | schematic | met |
+| survives_3v0 | 1.795 to 2.005 V | 1.898 V | 1.903 V | 1.894 V | schematic | met |
+| output_voltage | 1.164 to 1.236 V | 1.161 to 1.237 V | 1.166 to 1.244 V | 1.157 to 1.232 V | extracted core | open, samples 4 and 27 of 30 outside (16 of 360 runs) |
+| rejection_10k | at least 26 dB | 35.3 dB | 32.0 dB | 38.5 dB | extracted core | met |
+| rejection_1m (stretch) | at least 20 dB | 9.1 dB | 7.3 dB | 9.3 dB | extracted core | not met |
+| undershoot | at most 80 mV | 27.7 mV | 28.4 mV | 29.0 mV | extracted core | met |
+| phase_margin | at least 45 deg | 58.5 deg | 49.3 deg | 52.6 deg | extracted core | met |
+| wake_time | at most 10 us | 4.6 to 6.6 us | 8.0 to 11.6 us | 3.1 to 3.3 us | extracted core | open at slow_cold from cold |
+| active_current | at most 30 uA | 18.9 uA | | | extracted core | met |
+| off_current | at most 10 uA | 9.78 uA | | | schematic | met |
+| off_current_low (stretch) | at most 4 uA | 9.78 uA | | | schematic | not met |
+| proof_typical | 2 gated cycles | 2 | | | extracted core | met |
+| proof | 2 gated cycles | 2 | 2 | 2 | extracted core | met |
+| reference_startup | 0.57 to 0.63 V | 0.604 V | 0.606 V | 0.602 V | schematic | met |
+| reference_loop | at least 45 deg | 66.6 deg | 62.9 deg | 64.4 deg | schematic | met |
+| model_rejection | at most 3 dB | not built | | | | open |
+| sequencer_bench | 0 failures | 0 (RTL) | | | RTL | met |
+| sequencer_reset | 0 unknowns | 0 (RTL) | | | RTL | met |
+| flow_setup, flow_hold, flow_violations | no negative slack, no violation | not built | | | | open |
 
-The same run gives these project rows: the reference's storage rejection at 10 kHz is 58.1 dB or
-more (46 dB), the regulator's gate margin at 150 uA is 0.113 V at slow_cold, power-good trips at
-1.052 V within 0.22 us, and the cold start of the proof is correct at tt. The reference's settling
-as storage passes 2.00 V (0.28 to 1.37 % after a light-off, 34 to 39 % from cold), the first closing
-from cold (2.199 to 2.263 V) and the step of VREFM at closing (16 to 17 mV) are open.
+The project's own rows from the same run:
 
-The sign-off run took 27 minutes on 8 cores (182 CPU minutes). The whole of CI, from an empty HOME on
-a clean clone of the same cells and benches, took 1,625 s and ended SIGNOFF OPEN.
+| row | limit | tt | slow_cold | fast_hot | status |
+|-----|-------|----|-----------|----------|--------|
+| cold_start_close | at most 2.18 V | 2.156 V | 2.240 V | 2.150 V | open at slow_cold |
+| proof_cold_start | 1 correct cold start | 1 | | | met |
+| reference_settling | at most 1 % | 0.52 to 1.59 % | 0.14 to 19.5 % | 0.06 to 0.41 % | open on the cold start at tt and slow_cold |
+| monitor_reference_kick | at most 5 mV | 16.7 to 17.3 mV | 16.9 to 17.4 mV | 16.9 to 17.0 mV | open |
+| reference_rejection | at least 46 dB | 59.9 dB | 57.6 dB | 62.3 dB | met |
+| headroom_150u | at least 0 V | | 0.113 V | | met |
+| pgood_threshold | 1.02 to 1.08 V | 1.052 V | 1.052 V | 1.053 V | met |
+| pgood_delay | at most 1 us | 0.209 us | 0.209 us | 0.219 us | met |
+| pgood_level | at least 1.02 V | 1.038 to 1.045 V | 1.026 to 1.031 V | 1.053 to 1.056 V | met |
+| wake_overshoot | at most 1.236 V | 1.210 to 1.216 V | 1.213 to 1.214 V | 1.224 to 1.228 V | met |
+| power_down_pgood | at most 100 ns | 1.4 ns | 1.4 to 1.5 ns | 1.3 to 1.4 ns | met |
+| switch_resistance | at most 300 ohm | 125.8 ohm | 148.5 ohm | 102.4 ohm | met |
+| switch_turn_on | at most 200 ns | 81.6 ns | 116.0 ns | 57.5 ns | met |
+| switch_static | at most 50 nA | 0.56 nA | 0.42 nA | 0.86 nA | met |
+
+The run's spec check took 2,434 s on 8 cores and ended SIGNOFF FAIL only on two pending rows that it
+found met (hysteresis and the cold start of the proof), which are now gone from `signoff/pending`.
+`signoff run signoff/ldo_core.toml` on the drawn core passes DRC, LVS and its loop bench, with
+50.6 deg or more of phase margin (SIGNOFF PASS).
 
 ## 3. Use
 

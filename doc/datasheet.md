@@ -42,17 +42,22 @@ When storage falls through about 1.90 V, SWON falls. PGOOD falls within a few ns
 VOUT-domain copy of SWON, which clears the sequencer and drops READY. VOUT then decays through the
 load.
 
-From empty storage the bandgap starts near 1.2 V and reaches 1 % of its value 3 to 10 us after
-storage has passed 2.00 V. BGOK, which enables the monitor, waits for the amplifier to balance, so
-the first closing comes at about 2.25 V rather than 2.10 V. After a light-off the reference keeps
-running down to about 1.4 V, and the switch closes again near 2.17 V at tt. Section 5 lists the cold
-start as open.
+From empty storage the bandgap's start-up holds the amplifier output on a clamp until a core check
+(VREFM against the 10/14 tap of leg A) passes and the amplifier has taken over; a core that falls back
+below its check is started again. BGOK, which enables the monitor, follows the same check, so the
+monitor cannot act on a reference that is still low. On the cold start from the solar cell the
+reference is within 1.6 % as storage passes 2.00 V at tt and 0.4 % at fast_hot, and the first
+closing comes at 2.156 V and 2.150 V. At slow_cold the mirrors need about 1.0 V of gate, so the core
+comes alive only near 1.5 V of storage, is still 19.5 % low at 2.00 V, and the first closing comes at
+2.240 V. After a light-off the reference keeps running, and it is within 0.52 % at every corner
+as storage passes 2.00 V again. Section 5 lists the cold start as open.
 
 ## 4. Functions
 
 Every function of the macro is listed below with the bench that shows it. Every figure in this
-datasheet comes from the schematic, simulated with the kit's models. No layout is drawn yet, and
-the Python model is not built, so no figure comes from the model or from extraction.
+datasheet comes from a simulation with the kit's models: the LDO core extracted from its drawn
+layout, every other block from its schematic. The Python model is not built, so no figure comes
+from it.
 
 | function | block | bench |
 |----------|-------|-------|
@@ -72,24 +77,23 @@ the Python model is not built, so no figure comes from the model or from extract
 
 The results of the last sign-off run are tabulated in section 2 of the README, with the corner and
 the status of each row. Every row that is not met, with its best figure and its reason, is listed
-in signoff/pending. The main open items are these:
+in signoff/pending. The main open items are these, from the whole sign-off run of 2026-12-24:
 
-- from a cold start the reference reaches 1 % only 3 to 10 us after storage has passed 2.00 V, so the
-  first closing comes at 2.20 to 2.26 V and power-good at slow_cold 24.9 us after the crossing;
-- at slow_cold the start-up overshoots, the reference dips after it and BGOK lets the monitor act,
-  so most mismatch samples close the switch during the power-up, and half of the regulator's
-  samples keep a reference near a fifth of its value;
-- at fast_hot the switch conducts at 1.19 V on the slow ramp, where the start-up lets go before the
-  core has started;
-- the reference spreads with 7.4 mV sigma, so the thresholds and the output leave their limits in
-  some samples;
-- the step of VREFM at closing is 16 to 17 mV against 5 mV.
+- at slow_cold the cold start leaves the reference 19.5 % low as storage passes 2.00 V, so the first
+  closing comes at 2.240 V and the wake-up from cold takes 11.6 us;
+- the reference spreads with about 7.5 mV sigma, so one of the 30 samples leaves the rising
+  threshold's limits at each corner (1.984 to 2.173 V over all), and two leave the output's
+  (1.157 to 1.244 V);
+- VREFM moves 16.7 to 17.4 mV peak to peak from just before closing to 5 us after, against 5 mV;
+- with storage stepped to 3.0 V at ss and -40 C, the bandgap alone wanders between about 0.46 and
+  0.95 V of VREFM for the first 60 us, and BGOK is high through it, because its core check sees only
+  a core below its current.
 
 ## 6. Simulation conditions
 
 Every simulation of signoff/cunagate.toml uses `method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12 cshunt=1e-14 trtol=1 klu`. The shunt capacitance
 puts 10 fF on every node, which stands for the wire load that the schematics lack. It is also what
-lets ngspice through the clock edges of the kit's standard cells (doc/notes/simulation-stalls.md).
+lets ngspice through the clock edges of the kit's standard cells (design note 'Whole-macro transients: timestep too small').
 The whole-macro benches run the sequencer as the synthesised netlist of kit cells at transistor
 level. The clock is driven through 2 kohm into 100 fF. The bench loads are kit MOS mirrors, which
 carry no current at 0 V. The solar cell is a single-diode model fitted at 10 klux to 2.45 V open

@@ -33,7 +33,7 @@ fingers of 10 um with a poly gate bar under the fingers and an n-well tie at VSW
 
 The second stage and the follower sit at the left end of their row, next to the innermost trunks,
 and the resistor rows lie directly above the supply row. The wiring on EO and D6 is kept short
-because it sets the phase margin of the inner Miller loop (doc/notes/ldo-layout-eo-load.md).
+because it sets the phase margin of the inner Miller loop (design note 'Inner loop of the drawn LDO core').
 
 ## 2. Ports
 
@@ -75,7 +75,7 @@ ldo_core in that configuration.
 The hold nets HOLDB and HOLDD run on neighbouring Metal2 tracks with HOLD, and couple to nets that
 step up with VSW when the switch closes. Their capacitors XCH (0.3 pF) and XCHD (0.2 pF) are sized
 to be large against that wiring, which keeps the hold in place until the bias has started
-(doc/notes/ldo-layout-hold-kick.md).
+(design note 'Wake hold of the drawn LDO core').
 
 ## 4. Own rule check
 

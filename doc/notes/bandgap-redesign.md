@@ -56,6 +56,7 @@ loop. Attempts recorded on the way, each on the cold-start deck at tt unless nam
 | 5 | weaker precharge (1 uA), release at about 45 %, hold doubling | -34 % (tt), -38 % (ff), -39 % (ss), settled at every corner |
 | 6 | attempt 5 with a slight hold and a weak pull-up on BAL, to catch the dip after the overshoot at slow_cold | nominal unchanged; 30 of 30 slow_cold threshold samples still closed near 1.69 V, so it was not kept |
 | 7 | core check against the 10/14 tap of leg A, start-up latch cleared by it, precharge from one rhigh segment (see the note on the core check) | 1.66 % (tt), 0.45 % (ff), 22.2 % (ss) on the cold start; 0.07 to 0.37 % after the light-off at every corner |
+| 8 | a failed core check sets the start-up latch as well as holding it (see the note on the core held below its current after an overshoot) | 1.59 % (tt), 0.41 % (ff), 19.5 % (ss) on the cold start (`signoff sim`, startup_cell) |
 
 At slow_cold the start-up overshoots to about 2.5 times the current, and the core then dips to a
 third of it while the amplifier is still pulling down. BGOK's balance check sees the amplifier

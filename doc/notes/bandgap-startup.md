@@ -34,6 +34,6 @@ Transients of the threshold and startup benches stopped with 'timestep too small
 instance. Turning self-heating off (selft=0) did not help, and neither did a bleed current into the
 diode nodes. A shunt of 1 Tohm on every node (rshunt=1e12, now in the sign-off spice options) is
 kept. The aborts follow fast edges that pull NA, NB or the amplifier tail node below ground, and they
-come and go with small changes of the step sequence (see bandgap-cold-start.md). With the present
+come and go with small changes of the step sequence (see the design note 'Bandgap cold start from the solar cell'). With the present
 cell the six startup runs and the threshold bench complete at the three corners, but versions that
 differed only in a sink length or a follower size stopped at one corner or another.

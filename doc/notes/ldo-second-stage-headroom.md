@@ -17,7 +17,7 @@ that is 1.55 V, so M5 carried 3.5 uA instead of 1 uA and X1 rose to 1.02 V. The 
 
 M5 went from 4 um by 2 um to 8 um by 1 um, which brings X1 to 0.91 V at that point and the offset
 to 0.3 mV. A 16 um device gave more room still but raised the second stage's gain and cost about 5
-degrees at the GATE break at slow_cold and 100 uA (ldo-inner-crossover.md).
+degrees at the GATE break at slow_cold and 100 uA (design note 'Inner Miller loop at 100 uA, every corner').
 
 The current rise itself remains. The regulation bench (committed bandgap, schematic) reads the core's
 own current in the table below. The budget of 8 uA holds at tt and 2.1 V.
