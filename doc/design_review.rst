@@ -117,7 +117,7 @@ from its layout, every other block from its schematic.
      - risks the 30-minute CI aim
      - Short block benches, 30 samples a corner, proof within 15 minutes.
      - CI time in the README
-     - Met: the whole of CI took 1,410 s on 8 cores from a clean clone (126 CPU minutes); the proof alone takes about 10 minutes on one thread at tt
+     - Open: the whole of CI took 2,488 s on 8 cores from a clean clone, over the 30-minute aim; the sign-off's spec check alone took 2,434 s in the whole run
    * - P1
      - The Miller capacitor closes an inner loop X1, EO, GATE, VOUT whose crossover reaches about
        10 MHz at 100 uA. A loop broken at FB leaves it closed and still reads a good margin.

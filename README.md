@@ -86,10 +86,13 @@ The project's own rows from the same run:
 | switch_turn_on | at most 200 ns | 81.6 ns | 116.0 ns | 57.5 ns | met |
 | switch_static | at most 50 nA | 0.56 nA | 0.42 nA | 0.86 nA | met |
 
-The run's spec check took 2,434 s on 8 cores and ended SIGNOFF FAIL only on two pending rows that it
-found met (hysteresis and the cold start of the proof), which are now gone from `signoff/pending`.
-`signoff run signoff/ldo_core.toml` on the drawn core passes DRC, LVS and its loop bench, with
-50.6 deg or more of phase margin (SIGNOFF PASS).
+The run's spec check took 2,434 s on 8 cores and ended SIGNOFF FAIL only on two pending rows that
+it found met (hysteresis and the cold start of the proof), which are now gone from
+`signoff/pending`. `signoff run signoff/ldo_core.toml` on the drawn core passes DRC, LVS and its loop
+bench, with 50.6 deg or more of phase margin (SIGNOFF PASS). The whole of CI, from an empty HOME on
+a clean clone of commit 01f6fd7, whose cells and benches are the ones of the run above, took 2,488 s
+on 8 cores, over the 30 minutes it aims at, and ended SIGNOFF OPEN on signoff/cunagate.toml and
+SIGNOFF PASS on signoff/ldo_core.toml.
 
 ## 3. Use
 
