@@ -273,10 +273,10 @@ XCw2  MG     VSS           cparasitic   c=5f
 * A weak pull-up raises STUP while the core current is low, and STUP sets PRE. While PRE is high a
 * resistor charges AMPOUT into a clamp, so the start-up current follows the core's own resistor
 * corner. The core check failing sets PRE too. PRE is cleared only once the core check passes and
-* the amplifier's diode side carries a quarter of its tail. Below about two thirds of the target at -40 C the diodes carry almost
-* nothing, the taps match and the amplifier cannot tell which way to go, so a release on current
-* alone left the core crawling up from a fifth of its current. The wait for the diode side lets the
-* load mirror charge its 2 pF of gate before the amplifier takes over.
+* the amplifier's diode side carries a quarter of its tail. Below about two thirds of the target at
+* -40 C the diodes carry almost nothing, the taps match and the amplifier cannot tell which way to
+* go, so a release on current alone left the core crawling up from a fifth of its current. The wait
+* for the diode side lets the load mirror charge its 2 pF of gate before the amplifier takes over.
 XMS1  STUP1  VSS    VSTO   VSTO  sg13_hv_pmos w=0.5u l=50u
 XMS2  STUP   VSS    STUP1  VSTO  sg13_hv_pmos w=0.5u l=50u
 XMS3  STUP   NBIAS  VSS    VSS   sg13_hv_nmos w=4u   l=4u       ; falls near half the core current
@@ -288,8 +288,8 @@ XMS7  STUPB  STUP   VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
 * PREB = NOT(STUP OR CBAD OR (PRE AND BAL)), set-dominant
 * A failed core check sets PRE as well as holding it. At slow_cold with storage stepped to 2.5 V,
 * the core fell back from the precharge overshoot to about 40 % of its current, where the diode bank
-* of branch B, emptying the charge it took in the overshoot, holds NB above NA for about 100 us. The
-* amplifier then pulls the wrong way, and the core sat there below STUP's threshold, or cycled.
+* of branch B gave out about 22 nA for about 100 us after the overshoot and held NB above NA. The
+* amplifier then pulled the wrong way, and the core sat there below STUP's threshold, or cycled.
 XMS13 PREB   STUP   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
 XMS15 PREB   CBAD   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
 XMS14 PREB   PRE    NP     VSS   sg13_hv_nmos w=0.5u l=1u
