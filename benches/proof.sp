@@ -9,8 +9,10 @@ proof bench: cold start at 5 klux and two gated cycles
 
 * Light in klux. The first light-off waits for READY after the cold start. It is short, so storage
 * is still above 1.70 V when light returns. The second lasts 40 us, so storage is near 1.4 V, below
-* BGOK, when light returns.
-Vlux   lux 0  pwl(0 5  70u 5  71u 0  77u 0  78u 5  125u 5  126u 0  166u 0  167u 5)
+* BGOK, when light returns. Each light-off and the end of the run come about 7 us after READY at
+* slow_cold, the slowest corner. With the 20 ns step this keeps the run within 15 minutes on one
+* thread.
+Vlux   lux 0  pwl(0 5  55u 5  56u 0  62u 0  63u 5  100u 5  101u 0  141u 0  142u 5)
 Xcell  vsto 0 lux  solar_cell
 Csto   vsto 0  2.2n
 
@@ -36,7 +38,7 @@ Xpulse vout 0 ready  load_pulsed
 .control
 set num_threads=1
 save v(vsto) v(xdut.swon) v(vout) v(pgood) v(ready) v(clk)
-tran 10n 215u
+tran 10n 182u 0 20n
 let vsto  = v(vsto)
 let swon  = v(xdut.swon)
 let vout  = v(vout)

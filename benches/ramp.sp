@@ -13,7 +13,7 @@ Rsto   sto_src vsto  100
 Xdut   vsto 0 vout clk en ready pgood  cunagate
 
 * The clock is held low: the sequencer plays no part in the thresholds, and 1,440 clock
-* cycles would triple the run time.
+* cycles would triple the run time. A 100 ns step resolves 1 mV of the ramp.
 Vclk   clk 0  0
 Ven    en_src 0  {vlogic}
 Ren    en_src en  10k
@@ -28,7 +28,7 @@ Xload  vout 0  load_dc i=30u
 .control
 set num_threads=1
 save v(vsto) v(xdut.swon) v(xdut.xswitch.swgate)
-tran 20n 1440u
+tran 20n 1440u 0 100n
 let conducting = (v(vsto) - v(xdut.xswitch.swgate)) gt 0.7
 let rising     = time lt 1300u
 let masked     = v(vsto) + 10 * (1 - conducting * rising)

@@ -6,9 +6,9 @@ supply bench: storage current with the switch open and closed
 .include $ROOT/cells/cunagate.spice
 .include $ROOT/benches/loads.spice
 
-* Open state on a rising approach to 2.0 V, once the reference has settled from cold (about
-* 110 us); closed state after 2.3 V and back to 2.1 V.
-Vsto   sto_src 0  pwl(0 0  20u 2.0  200u 2.0  210u 2.3  220u 2.1)
+* Open state on a rising approach to 2.0 V, 40 us after the ramp; closed state after 2.3 V and
+* back to 2.1 V, from 30 us after READY.
+Vsto   sto_src 0  pwl(0 0  20u 2.0  80u 2.0  90u 2.3  100u 2.1)
 Rsto   sto_src vsto  10
 
 Xdut   vsto 0 vout clk en ready pgood  cunagate
@@ -30,13 +30,13 @@ Xload  vout_load 0  load_dc i=30u
 .control
 set num_threads=1
 save v(vsto) v(xdut.xswitch.swgate) i(Vsto) i(Vmeter)
-tran 10n 280u
-meas tran i_open  avg i(Vsto) from=180u to=200u
-meas tran i_sto   avg i(Vsto) from=260u to=280u
-meas tran i_load  avg i(Vmeter) from=260u to=280u
-meas tran gate_open   min v(xdut.xswitch.swgate) from=180u to=200u
-meas tran sto_open    min v(vsto) from=180u to=200u
-meas tran gate_closed max v(xdut.xswitch.swgate) from=260u to=280u
+tran 10n 160u
+meas tran i_open  avg i(Vsto) from=60u to=80u
+meas tran i_sto   avg i(Vsto) from=140u to=160u
+meas tran i_load  avg i(Vmeter) from=140u to=160u
+meas tran gate_open   min v(xdut.xswitch.swgate) from=60u to=80u
+meas tran sto_open    min v(vsto) from=60u to=80u
+meas tran gate_closed max v(xdut.xswitch.swgate) from=140u to=160u
 let off_ua    = -i_open * 1e6
 let active_ua = (-i_sto - i_load) * 1e6
 if gate_open > sto_open - 0.1

@@ -7,8 +7,9 @@ threshold bench: storage triangle through both monitor thresholds
 * Stimulus
 * ------------------------------------------------------------------------------------------------------
 
-* The bandgap starts on a short ramp and settles at 1.7 V before the 2 mV/us triangle.
-Vramp  src    0      pwl(0 0 30u 1.7 150u 1.7 500u 2.4 850u 1.7)
+* The bandgap starts on a short ramp and settles at 1.85 V, below the lowest rising threshold,
+* before the 2 mV/us triangle.
+Vramp  src    0      pwl(0 0 30u 1.85 100u 1.85 325u 2.3 625u 1.7)
 Rsrc   src    vsto   1k
 
 * ------------------------------------------------------------------------------------------------------
@@ -30,7 +31,7 @@ Cswn   swn    0      2f
 .control
 set num_threads=1
 save v(vsto) v(swon) v(vrefm)
-tran 0.25u 850u 0 0.25u
+tran 0.25u 625u 0 0.25u
 meas tran rise_v find v(vsto) when v(swon)=1.0 rise=1
 meas tran fall_v find v(vsto) when v(swon)=1.0 fall=1
 let hysteresis_mv = (rise_v - fall_v) * 1000

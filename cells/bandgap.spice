@@ -244,8 +244,10 @@ XML1  X1     X1     VSS    VSS   sg13_hv_nmos w=10u  l=30u      ; 300 um2, stron
 XML2  AMPOUT X1     VSS    VSS   sg13_hv_nmos w=10u  l=30u
 
 * compensation
-XCC   AMPOUT CZ            cap_cmim     w=45u  l=45u            ; 3 pF, unity gain near 150 kHz
-XRZ   CZ     VSS    VSS    rhigh  w=1u   l=100u                 ; zero near 350 kHz
+* With 3 pF the loop was stable at its operating point but fell into a steady oscillation after a
+* fast step of storage above 2.65 V at slow_cold. 6 pF damps it within 30 us at 3.0 V.
+XCC   AMPOUT CZ            cap_cmim     w=64u  l=64u            ; 6 pF, unity gain near 60 kHz
+XRZ   CZ     VSS    VSS    rhigh  w=1u   l=100u                 ; zero near 180 kHz
 
 * ------------------------------------------------------------------------------------------------------
 * Outputs

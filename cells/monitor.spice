@@ -22,8 +22,19 @@ XCw2  TAPF   VSS          cparasitic   c=2f
 XCT   VSTO   TAPH         cap_cmim     w=12u l=12u               ; about 0.2 pF
 
 * The tap follows SWON, so an enable that is low holds the rising ratio.
+* A step of INP moved the pair's common source by 35 mV within 0.1 us, and the input gate carried
+* it into VREFM as a 17 mV kick. The falling tap now reaches INP through XRS, so INP rises to it over
+* about 3 us after closing and ST follows as slowly. The rising tap stays direct, so most of the
+* hysteresis is back within 1 us of opening and a recovering storage cannot close the switch again
+* at once. The capacitors divide storage at the falling ratio, so INP follows a fast fall of
+* storage without lag through XRS. On the direct rising path the difference makes INP lead by about
+* 1 mV at 75 mV/us, which the slow ramps that set the threshold do not see.
 XMSR  INP    SWONB  TAPR  VSS   sg13_hv_nmos w=0.5u l=0.5u
-XMSF  INP    SWON   TAPF  VSS   sg13_hv_nmos w=0.5u l=0.5u
+XMSF  TAPS   SWON   TAPF  VSS   sg13_hv_nmos w=0.5u l=0.5u
+XRS   TAPS   INP    VSS   rhigh  w=0.5u l=1015u                  ; 3 Mohm, about 3 us with INP's 0.6 pF
+XCIH  INP    VSTO         cap_cmim     w=11.2u  l=11.2u          ; 0.19 pF, 0.316 of INP's capacitance
+XCIL  INP    VSS          cap_cmim     w=14.62u l=14.62u         ; 0.32 pF, the rest with the gate and XRS
+XCw4  INP    VSS          cparasitic   c=2f
 
 * ------------------------------------------------------------------------------------------------------
 * Comparator
@@ -35,8 +46,8 @@ XMB2  PB     PB     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
 
 * first stage
 XMT   ST     PB     VSTO  VSTO  sg13_hv_pmos w=5u  l=20u         ; tail, 500 nA for speed
-XMI1  D1     VREFM  ST    ST    sg13_hv_pmos w=4u  l=8u          ; 0.8 mV sigma, light on VREFM
-XMI2  O1     INP    ST    ST    sg13_hv_pmos w=4u  l=8u
+XMI1  D1     VREFM  ST    ST    sg13_hv_pmos w=16u l=2u          ; 0.8 mV sigma, weak inversion, less charge on ST
+XMI2  O1     INP    ST    ST    sg13_hv_pmos w=16u l=2u
 XML1  D1     D1     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 XML2  O1     D1     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 

@@ -41,7 +41,7 @@ class Block:
 BLOCKS = [
     Block("bandgap",      "startup",      ["reference_startup"], always_on=True),
     Block("monitor",      "threshold",    ["rise_threshold_nominal", "hysteresis_nominal"],
-          always_on=True, storage="1.7 to 2.4 V triangle"),
+          always_on=True, storage="1.85 V, then a 2.3 to 1.7 V triangle"),
     Block("power_switch", "power_switch", ["switch_resistance", "switch_turn_on", "switch_static"],
           always_on=True),
     Block("ldo",          "regulation",   ["output_voltage_nominal"], always_on=False,

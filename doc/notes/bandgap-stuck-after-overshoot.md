@@ -42,7 +42,10 @@ stayed there for 30 to 100 us until STUP fired and the precharge began again.
 | startup_cell, VREFM error at 2.00 V on the cold start (`signoff sim`) | 1.66 / 22.2 / 0.45 % | 1.59 / 19.5 / 0.41 % (tt / slow_cold / fast_hot) |
 | startup, reference_startup at every corner and both ramps (`signoff sim`) | met | met, VREFM 0.602 to 0.606 V |
 
-Still open: with storage stepped to 3.0 V at ss, -40 C, the core still wanders between about 0.46
-and 0.95 V for the first 60 us, and BGOK is high through it, because the core check only sees a core
-below its current, not above. The cold start at slow_cold stays open for the reason in the note on
-the core check: the core comes alive near 1.5 V of storage, 3.4 us before storage passes 2.00 V.
+Left open by this fix: with storage stepped to 3.0 V at ss, -40 C, the core still moved between
+about 0.46 and 0.95 V for the first 60 us, with BGOK high through it, because the core check only
+sees a core below its current, not above. That case turned out to be an oscillation of the
+amplifier loop, mended since (design note 'Bandgap: oscillation after a fast step to high storage').
+
+The cold start at slow_cold stays open for the reason in the note on the core check: the core comes
+alive near 1.5 V of storage, 3.4 us before storage passes 2.00 V.
