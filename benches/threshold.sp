@@ -12,6 +12,10 @@ threshold bench: storage triangle through both monitor thresholds
 Vramp  src    0      pwl(0 0 30u 1.85 100u 1.85 325u 2.3 625u 1.7)
 Rsrc   src    vsto   1k
 
+* Storage as in the macro's use. Without it the switching current of the comparator's output
+* pulled VSTO down through the source by about 18 mV at the very moment the threshold is read.
+Csto   vsto   0      2.2n
+
 * ------------------------------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------------------------------

@@ -42,7 +42,7 @@ foreach load 10u 100u
   destroy all
   alterparam iwake = $load
   reset
-  tran 10n 185u 0 50n
+  tran 10n 185u 0 20n
   let half = v(level)[0] / 2
   let swl = v(xdut.swon) - 0.5 * v(vsto)
   echo "wake run at $load load"

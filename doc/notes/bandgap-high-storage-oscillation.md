@@ -25,9 +25,12 @@ not stop the cycle.
 
 The compensation capacitor XCC is 6 pF instead of 3 pF, which damps the ring. The bandgap alone
 then settles within 30 us after the 3.0 V step at ss and -40 C, nominal and in the first four
-mismatch samples (4.5 pF was not enough). With the monitor attached, as in the startup bench, it
-settles after steps to 2.5 V and 2.7 V, but still cycles after a step to 3.0 V; with 3 pF it cycled
-from 2.7 V. The case at 3.0 V stays open. A slow-rising copy of CBAD in the set path of the start-up
+mismatch samples (4.5 pF was not enough). With the former monitor attached, as in the startup
+bench, it settled after steps to 2.5 V and 2.7 V but still cycled after a step to 3.0 V (with 3 pF it
+cycled from 2.7 V). The monitor whose falling tap now comes in slowly (design note 'Monitor:
+reference kick removed at its source') no longer deepens the dips, and the crossed-corner run of
+the startup bench then settles at 3.0 V after the 1 us ramp, at 0.6063 V with wcs passives and
+0.6057 V with bcs (the Crossed-corner record). A slow-rising copy of CBAD in the set path of the start-up
 latch (100 nA into 0.3 pF) was tried and not kept: the precharge then fired every 2 to 3 us at 2.5
 to 3.0 V. The cost of the larger capacitor, from copies of the last whole run's decks with only the
 bandgap changed:

@@ -25,7 +25,7 @@ given. Run times are for one thread, with other runs sharing the machine.
 |-------|--------|----------|---------|
 | proof | light steps and end moved earlier, about 7 us after READY at slow_cold; largest step 20 ns | 994 s alone before; 884 s with the new schedule, 793 s with the 20 ns step, both under load (tt) | every figure of the three connections as before at tt, to 1 ns and 2 uV |
 | ramp | largest step 100 ns, 1 mV of the 10 mV/us ramp | 16,364 steps, 148 s alone (tt) | no early close within 0.01 mV, fall after 3.0 V within 2 mV at every corner |
-| wake | largest step 50 ns | 271 s against about 490 s under load (tt) | delays within 4 ns, kick within 0.01 mV |
+| wake | largest step 20 ns | about 350 s against about 490 s under load (tt) | delays within 4 ns, kick within 0.01 mV at 50 ns; 50 ns stalled two crossed corners (below) |
 | supply | open state measured 40 us after the approach to 2.0 V, closed state from 30 us after READY, 160 us in all instead of 280 us | 43 % shorter | off and active currents within 0.1 nA |
 | threshold | hold at 1.85 V, below the lowest rising threshold, then 2.3 V and down to 1.7 V, 625 us instead of 850 us | 26 % shorter | rising threshold and hysteresis within 0.06 mV over 30 samples at every corner |
 
@@ -34,3 +34,8 @@ runs at slow_cold with 'timestep too small' in XQA01, and 1 us lost the falling 
 run. In the regulation bench an operating-point transient of 20 us instead of 50 us moved VOUT by
 up to 8.4 mV at slow_cold and 2.5 V (50, 100, 200 and 400 us agree within 20 uV), and a 100 ns step
 saved only 13 % of the iterations.
+
+A largest step of 50 ns in the wake bench met every figure at the three corners of the sign-off,
+but the crossed-corner run then stopped with 'timestep too small' at slow_cold_bcs (19.7 us, in
+XQA01) and fast_hot_wcs (21.9 us, in the solar cell's diode), near the first closing. With 20 ns
+both ran through, with delays within 1 ns of a 10 ns run, so the bench keeps 20 ns.
