@@ -53,7 +53,7 @@ from its layout, every other block from its schematic.
      - blocks rise_threshold, output_voltage
      - 16 unit instances against 128, 4:1 branch currents, budgets recomputed.
      - threshold and regulation benches, 30 samples; own row of 30 bandgap-alone samples
-     - Open: 16 to 128 units are built; the rising threshold spans 1.984 to 2.173 V over 90 samples (see R14)
+     - Open: 16 to 128 units are built; the rising threshold spans 2.017 to 2.178 V over 90 samples (see R14)
    * - R4
      - Nested Miller compensation from VOUT to both amplifier nodes put the output pole near the
        unity-gain frequency at fast_hot, 10 uA, and the loop rang at 250 kHz.
@@ -75,7 +75,7 @@ from its layout, every other block from its schematic.
      - VSTO to VREFL rejection of at least 46 dB, cascoded branches, a capacitor from the mirror
        gates to VSTO; the bandgap sits on the same AC source in the rejection bench.
      - rejection bench with the bandgap; own row of the bandgap-alone rejection
-     - Met: 57.6 dB or more from storage to VREFL at 10 kHz, and rejection_10k 32.0 dB or more with the bandgap on the same source
+     - Met: 52.4 dB or more from storage to VREFL at 10 kHz, and rejection_10k 31.3 dB or more with the bandgap on the same source
    * - R7
      - With no soft start the amplifier drives GATE to its floor at wake and VOUT follows VSW
        to about 2 V for 2.5 us.
@@ -89,7 +89,7 @@ from its layout, every other block from its schematic.
      - risks proof, wake_time
      - Separate bandgap branches for the monitor and for the switched side.
      - wake bench (own row of the VREFM excursion); proof bench refuses a chattering cycle
-     - Open: VREFM moves 16.7 to 17.4 mV peak to peak from just before closing to 5 us after, against 5 mV; the proof gives two correct gated cycles at every corner
+     - Met: VREFM moves 2.6 to 4.5 mV peak to peak from just before closing to 5 us after, now that the monitor's falling tap reaches its input through 3 Mohm; the proof gives two correct gated cycles at every corner
    * - R9
      - A power_good comparator supplied from VSW is starved when VSW collapses at disconnection,
        and PGOOD can float high while VOUT sags.
@@ -147,7 +147,7 @@ from its layout, every other block from its schematic.
      - Bandgap rebuilt for a loop near 150 kHz at about 7 uA, with a start-up that precharges the
        amplifier output into a clamp at its operating level.
      - startup_cell bench (VREFM error as storage passes 2.00 V), wake and proof benches
-     - Met for the proof: two correct gated cycles at every corner. Open from cold at slow_cold: the VREFM error at 2.00 V is 19.5 % (1.59 % at tt, 0.41 % at fast_hot), the first closing 2.240 V and the wake-up 11.6 us; after the light-off the error is 0.52 % or less
+     - Met for the proof: two correct gated cycles at every corner. Open from cold at slow_cold: the VREFM error at 2.00 V is 22.0 % (1.40 % at tt, 0.61 % at fast_hot), the first closing 2.246 V and the wake-up 12.2 us; after the light-off the error is 0.68 % or less
    * - R14
      - 30 samples at tt: VOUT 1.070 to 1.317 V and a rising threshold of 1.83 to 2.28 V. The
        mirrors and the amplifier pair were sized for current, not for matching.
@@ -156,7 +156,7 @@ from its layout, every other block from its schematic.
        load 300 um2 a side, every resistor from one segment. This is below the plan's 120 and
        650 um2, taken for the speed of the mirror gate and the taps.
      - threshold and regulation benches at 30 samples
-     - Open: VREF sigma about 7.5 mV against 3.5 mV; rising threshold 1.984 to 2.173 V with sample 4 of 30 outside at each corner, VOUT 1.157 to 1.244 V with two samples of 30 outside
+     - Open: VREF sigma about 7.5 mV against 3.5 mV; rising threshold 2.017 to 2.178 V with one sample of 90 outside (fast_hot), VOUT 1.157 to 1.244 V with two samples of 30 outside; three attempts at matching recorded, none kept
    * - R15
      - The regulation bench's operating point failed or landed in the core's low-current state
        at several points, so 160 of 360 runs gave no value.
@@ -188,7 +188,7 @@ from its layout, every other block from its schematic.
      - Currents raised to about 7 uA: 0.5 uA a branch unit, 1.5 uA in the master, 1 uA tail,
        1.25 Mohm output loads with no filter on VREFM.
      - reference_loop at every corner, startup_cell
-     - Met for the loop: 62.9 to 66.6 deg at every corner; the cold-start settling is open (R13)
+     - Met for the loop: 83.2 to 99.5 deg at every corner with 6 pF of compensation, which stops a cycle through the start-up after a fast step to high storage; the cold-start settling is open (R13)
    * - R19
      - The mismatch table left out the resistors' sheet mismatch and the tap and leg ratios.
      - blocks output_voltage
@@ -202,14 +202,14 @@ from its layout, every other block from its schematic.
      - blocks the reference rejection row
      - Every output copies the one mirror gate.
      - reference_loop (VSTO to VREFL at 10 kHz), rejection bench
-     - Met: 57.6 to 62.3 dB from storage to VREFL at 10 kHz, and rejection_10k 32.0 dB or more
+     - Met: 52.4 to 58.1 dB from storage to VREFL at 10 kHz, and rejection_10k 31.3 dB or more
    * - R21
      - BGOK from a headroom replica alone spreads by about 0.6 V over corners.
      - blocks the BGOK window
      - BGOK in the bandgap is the headroom replica AND the start-up's release AND the amplifier's
        balance. The monitor adds a third tap (0.333, falling near 1.73 V) against VREFM.
      - ramp bench at every corner, threshold bench from power-up
-     - Met with a core check added to BGOK: no early closing on the ramp at any corner (2.110 to 2.129 V), and every threshold sample closes near the rising threshold. With storage stepped to 3.0 V at ss and -40 C, BGOK is high while the core overshoots, which the check does not see
+     - Met with a core check added to BGOK: no early closing on the ramp at any corner (2.106 to 2.125 V), and every threshold sample closes near the rising threshold. With storage stepped to 3.0 V at ss and -40 C the reference now settles (the Crossed-corner record)
    * - R22
      - ngspice's default operating point could land in the core's low-current state, and an AC
        bench would then pass on a dead reference.

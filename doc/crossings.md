@@ -35,14 +35,14 @@ already lists it.
 
 | block | testbench | crossing | storage | figure | limit | netlist | status |
 |-------|-----------|----------|---------|--------|-------|---------|--------|
-| bandgap | startup | slow_cold_high | 3.0 V | vref 0.6063 V (ramp_us=1000 only) | 0.57 to 0.63 V | schematic | the run at ramp_us=1 stopped (ngspice had not finished after 30 minutes) |
+| bandgap | startup | slow_cold_high | 3.0 V | vref 0.6063 V | 0.57 to 0.63 V | schematic | met |
 | bandgap | startup | fast_hot_low | 1.85 V | vref 0.6019 V | 0.57 to 0.63 V | schematic | met |
-| bandgap | startup | slow_cold_bcs | 3.0 V | vref 0.6057 V (ramp_us=1000 only) | 0.57 to 0.63 V | schematic | the run at ramp_us=1 stopped (ngspice had not finished after 30 minutes) |
+| bandgap | startup | slow_cold_bcs | 3.0 V | vref 0.6057 V | 0.57 to 0.63 V | schematic | met |
 | bandgap | startup | fast_hot_wcs | 1.85 V | vref 0.6038 V | 0.57 to 0.63 V | schematic | met |
-| monitor | threshold | slow_cold_high | 1.7 to 2.4 V triangle | rise 2.112 V, hysteresis 202.7 mV | 2.02 to 2.18 V, 175 to 225 mV | schematic | met |
-| monitor | threshold | fast_hot_low | 1.7 to 2.4 V triangle | rise 2.086 V, hysteresis 196.3 mV | 2.02 to 2.18 V, 175 to 225 mV | schematic | met |
-| monitor | threshold | slow_cold_bcs | 1.7 to 2.4 V triangle | rise 2.109 V, hysteresis 200.9 mV | 2.02 to 2.18 V, 175 to 225 mV | schematic | met |
-| monitor | threshold | fast_hot_wcs | 1.7 to 2.4 V triangle | rise 2.092 V, hysteresis 198.1 mV | 2.02 to 2.18 V, 175 to 225 mV | schematic | met |
+| monitor | threshold | slow_cold_high | 1.85 V, then a 2.3 to 1.7 V triangle | rise 2.125 V, hysteresis 215.2 mV | 2.02 to 2.18 V, 175 to 225 mV | schematic | met |
+| monitor | threshold | fast_hot_low | 1.85 V, then a 2.3 to 1.7 V triangle | rise 2.11 V, hysteresis 210 mV | 2.02 to 2.18 V, 175 to 225 mV | schematic | met |
+| monitor | threshold | slow_cold_bcs | 1.85 V, then a 2.3 to 1.7 V triangle | rise 2.123 V, hysteresis 213.6 mV | 2.02 to 2.18 V, 175 to 225 mV | schematic | met |
+| monitor | threshold | fast_hot_wcs | 1.85 V, then a 2.3 to 1.7 V triangle | rise 2.116 V, hysteresis 211.9 mV | 2.02 to 2.18 V, 175 to 225 mV | schematic | met |
 | power_switch | power_switch | slow_cold_high | 3.0 V | ron 106 ohm, turn_on 36.41 ns, static 0.545 nA | at most 300 ohm, at most 200 ns, at most 50 nA | schematic | met |
 | power_switch | power_switch | fast_hot_low | 1.85 V | ron 139.5 ohm, turn_on 106.4 ns, static 0.7758 nA | at most 300 ohm, at most 200 ns, at most 50 nA | schematic | met |
 | power_switch | power_switch | slow_cold_bcs | 3.0 V | ron 106 ohm, turn_on 36.3 ns, static 0.545 nA | at most 300 ohm, at most 200 ns, at most 50 nA | schematic | met |
@@ -55,17 +55,17 @@ already lists it.
 | power_good | power_good | fast_hot_low | 1.85 V | pg_rise 1.053 V, pg_delay 0.2118 us | 1.02 to 1.08 V, at most 1 us | schematic | met |
 | power_good | power_good | slow_cold_bcs | 2.5 V | pg_rise 1.052 V, pg_delay 0.2074 us | 1.02 to 1.08 V, at most 1 us | schematic | met |
 | power_good | power_good | fast_hot_wcs | 1.85 V | pg_rise 1.052 V, pg_delay 0.2061 us | 1.02 to 1.08 V, at most 1 us | schematic | met |
-| cunagate | wake | slow_cold_high | solar cell, 5 klux | pg_delay 11.64 us | at most 10 us | ldo_core extracted, others schematic | wake_time missed (pending) at 11.64 us against at most 10 us, cold_start_close missed (pending) at 2.24 V against at most 2.18 V, monitor_reference_kick missed (pending) at 17.37 mV against at most 5 mV |
-| cunagate | wake | fast_hot_low | solar cell, 5 klux | pg_delay 3.333 us | at most 10 us | ldo_core extracted, others schematic | monitor_reference_kick missed (pending) at 17.01 mV against at most 5 mV |
-| cunagate | wake | slow_cold_bcs | solar cell, 5 klux | pg_delay 5.501 us | at most 10 us | ldo_core extracted, others schematic | monitor_reference_kick missed (pending) at 17.14 mV against at most 5 mV |
-| cunagate | wake | fast_hot_wcs | solar cell, 5 klux | pg_delay 7.762 us | at most 10 us | ldo_core extracted, others schematic | monitor_reference_kick missed (pending) at 17.09 mV against at most 5 mV |
+| cunagate | wake | slow_cold_high | solar cell, 5 klux | pg_delay 12.19 us | at most 10 us | ldo_core extracted, others schematic | wake_time missed (pending) at 12.19 us against at most 10 us, cold_start_close missed (pending) at 2.246 V against at most 2.18 V |
+| cunagate | wake | fast_hot_low | solar cell, 5 klux | pg_delay 3.134 us | at most 10 us | ldo_core extracted, others schematic | met |
+| cunagate | wake | slow_cold_bcs | solar cell, 5 klux | pg_delay 5.109 us | at most 10 us | ldo_core extracted, others schematic | met |
+| cunagate | wake | fast_hot_wcs | solar cell, 5 klux | pg_delay 7.239 us | at most 10 us | ldo_core extracted, others schematic | met |
 
-6 of 24 runs missed a row or gave no value.
+1 of 24 runs missed a row or gave no value.
 
 ## 3. Run
 
-The run was made on 2026-12-24 on the working tree of commit 01f6fd7 with uncommitted changes to
-signoff/pending. It took 36.6 minutes with 4 runs at a time, by the command
+The run was made on 2026-12-25 on the working tree of commit ede6ca9. It took 6.7 minutes with 4
+runs at a time, by the command
 
 ```
 make crossings

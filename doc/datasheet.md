@@ -46,11 +46,16 @@ From empty storage the bandgap's start-up holds the amplifier output on a clamp 
 (VREFM against the 10/14 tap of leg A) passes and the amplifier has taken over; a core that falls back
 below its check is started again. BGOK, which enables the monitor, follows the same check, so the
 monitor cannot act on a reference that is still low. On the cold start from the solar cell the
-reference is within 1.6 % as storage passes 2.00 V at tt and 0.4 % at fast_hot, and the first
-closing comes at 2.156 V and 2.150 V. At slow_cold the mirrors need about 1.0 V of gate, so the core
-comes alive only near 1.5 V of storage, is still 19.5 % low at 2.00 V, and the first closing comes at
-2.240 V. After a light-off the reference keeps running, and it is within 0.52 % at every corner
+reference is within 1.4 % as storage passes 2.00 V at tt and 0.6 % at fast_hot, and the first
+closing comes at 2.148 V and 2.139 V. At slow_cold the mirrors need about 1.0 V of gate, so the core
+comes alive only near 1.5 V of storage, is still 22 % low at 2.00 V, and the first closing comes at
+2.246 V. After a light-off the reference keeps running, and it is within 0.68 % at every corner
 as storage passes 2.00 V again. Section 5 lists the cold start as open.
+
+The monitor's hysteresis is a switch of its divider tap. The rising tap reaches the comparator
+directly, and the falling tap through 3 Mohm, so after a closing the comparator's input moves to
+the falling ratio over about 3 us. Its input pair then moves no charge into VREFM in a step, and
+VREFM moves by at most 4.5 mV around a closing.
 
 ## 4. Functions
 
@@ -77,17 +82,13 @@ from it.
 
 The results of the last sign-off run are tabulated in section 2 of the README, with the corner and
 the status of each row. Every row that is not met, with its best figure and its reason, is listed
-in signoff/pending. The main open items are these, from the whole sign-off run of 2026-12-24:
+in signoff/pending. The main open items are these, from the sign-off run of CI on 2026-12-25:
 
-- at slow_cold the cold start leaves the reference 19.5 % low as storage passes 2.00 V, so the first
-  closing comes at 2.240 V and the wake-up from cold takes 11.6 us;
+- at slow_cold the cold start leaves the reference 22 % low as storage passes 2.00 V, so the first
+  closing comes at 2.246 V and the wake-up from cold takes 12.2 us;
 - the reference spreads with about 7.5 mV sigma, so one of the 30 samples leaves the rising
-  threshold's limits at each corner (1.984 to 2.173 V over all), and two leave the output's
-  (1.157 to 1.244 V);
-- VREFM moves 16.7 to 17.4 mV peak to peak from just before closing to 5 us after, against 5 mV;
-- with storage stepped to 3.0 V at ss and -40 C, the bandgap alone wanders between about 0.46 and
-  0.95 V of VREFM for the first 60 us, and BGOK is high through it, because its core check sees only
-  a core below its current.
+  threshold's limits at fast_hot (2.017 V, 2.017 to 2.178 V over all corners), and two leave the
+  output's (1.157 to 1.244 V).
 
 ## 6. Simulation conditions
 
