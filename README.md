@@ -34,8 +34,8 @@ the regulator, power-good and the sequencer live behind the switch.
 
 ## 2. Results
 
-The figures below come from the sign-off run of CI on a clean clone of commit ede6ca9, made on
-2026-12-25, at the corners tt (2.1 V, 25 C), slow_cold (ss, 1.85 V, -40 C) and fast_hot (ff, 2.5 V,
+The figures below come from the sign-off run of CI on a clean clone of commit 56fea5f, whose cells
+and benches are those of ede6ca9, made on 2026-12-25, at the corners tt (2.1 V, 25 C), slow_cold (ss, 1.85 V, -40 C) and fast_hot (ff, 2.5 V,
 85 C). The LDO core in that run is the one extracted from its drawn layout (build/gds/ldo_core.gds),
 so output_voltage, rejection_10k, rejection_1m, undershoot, phase_margin and the other regulator rows
 come from the extraction; every other block is simulated from its schematic. The Python model is not
@@ -88,8 +88,9 @@ The project's own rows from the same run:
 
 `signoff run signoff/ldo_core.toml` on the drawn core passes DRC, LVS and its loop bench, with 50.6
 deg or more of phase margin (SIGNOFF PASS). The whole of CI, from an empty HOME on a clean clone of
-commit ede6ca9, took CI_TIME s on 8 cores and ended SIGNOFF OPEN on signoff/cunagate.toml and SIGNOFF
-PASS on signoff/ldo_core.toml.
+commit 56fea5f, took 1,990 s on 8 cores, still over the 30 minutes it aims at, and ended SIGNOFF OPEN
+on signoff/cunagate.toml and SIGNOFF PASS on signoff/ldo_core.toml. Each of the three proofs took
+860 to 905 s in that run, sharing the machine with the other benches.
 
 ## 3. Use
 

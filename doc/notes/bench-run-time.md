@@ -39,3 +39,12 @@ A largest step of 50 ns in the wake bench met every figure at the three corners 
 but the crossed-corner run then stopped with 'timestep too small' at slow_cold_bcs (19.7 us, in
 XQA01) and fast_hot_wcs (21.9 us, in the solar cell's diode), near the first closing. With 20 ns
 both ran through, with delays within 1 ns of a 10 ns run, so the bench keeps 20 ns.
+
+## Result
+
+The next CI run, from an empty HOME on a clean clone of commit 56fea5f, took 1,990 s on 8 cores
+against 2,393 s before, still over its 30-minute aim. The three proofs took 860 to 905 s each while
+sharing the machine, and they started about 1,000 s into the spec check, after the threshold, ramp,
+regulation, wake and supply runs that come before them in the order of the rows. The 360 regulation
+runs of about 10 s each are now the largest share ahead of the proofs, and their operating-point
+transient cannot be shortened without moving VOUT.
