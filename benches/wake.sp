@@ -42,6 +42,7 @@ foreach load 10u 100u
   destroy all
   alterparam iwake = $load
   reset
+  * A 50 ns step stalled the crossed corners slow_cold_bcs and fast_hot_wcs near the first closing.
   tran 10n 185u 0 20n
   let half = v(level)[0] / 2
   let swl = v(xdut.swon) - 0.5 * v(vsto)
