@@ -64,6 +64,15 @@ build/sequencer/reset_tb.vvp: tests/sequencer_reset_tb.sv rtl/sequencer.sv
 	iverilog -g2012 -o $@ $^
 
 # ------------------------------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------------------------------
+# The sequencer through the kit's OpenROAD flow on three cores, into build/flow. It prints the worst
+# slack at the slow and fast corners and the violations of the routed block.
+.PHONY: flow
+flow:
+	flow/sequencer.sh
+
+# ------------------------------------------------------------------------------------------------------
 # Tests, proof and sign-off
 # ------------------------------------------------------------------------------------------------------
 test: sequencer sequencer-bench layout

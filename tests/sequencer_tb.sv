@@ -6,9 +6,11 @@
 
 module sequencer_tb;
 
-    localparam real PERIOD     = 1000.0;
-    localparam real FALL_LIMIT = 1.0;
-    localparam int  TRIALS     = 400;
+    localparam real PERIOD       = 1000.0;
+    localparam real FALL_LIMIT   = 1.0;
+    localparam real EDGE_GUARD   = 3.0;
+    localparam int  TRIALS       = 400;
+    localparam int  RELEASE_EDGE = 18;
 
     logic clk   = 1'b0;
     logic en    = 1'b0;
@@ -24,6 +26,29 @@ module sequencer_tb;
     sequencer dut (.clk(clk), .en(en), .pgood(pgood), .ready(ready));
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // reference model
+    // READY rises on the rising clock edge that brings the count of edges with PGOOD and EN both high
+    // to RELEASE_EDGE, two through the synchroniser and sixteen counted. Any low on either input
+    // starts the count again.
+    wire both_high = pgood && en;
+    int  edges     = 0;
+    wire expected  = both_high && edges >= RELEASE_EDGE;
+
+    always @(posedge clk or negedge both_high) begin
+        if (!both_high)
+            edges <= 0;
+        else if (edges < RELEASE_EDGE)
+            edges <= edges + 1;
+    end
+
+    always @(negedge clk) begin
+        if (ready !== expected) begin
+            failures++;
+            $display("%0t: READY %b against %b from the model, %0d edges with PGOOD and EN high",
+                     $time, ready, expected, edges);
+        end
+    end
 
     // reference timing
     always @(pgood or en) begin
@@ -74,8 +99,14 @@ module sequencer_tb;
 
     // stimulus
     task automatic wait_cycles(input int cycles);
-        // Offsets off the clock grid keep the edges away from races in zero-delay logic.
+        real phase;
+
+        // Input edges are kept at least EDGE_GUARD from either clock edge, so that neither the
+        // zero-delay logic nor the model sees an input and the clock change together.
         #(cycles * PERIOD + 1.0 + ($urandom % 997));
+        phase = $realtime - $floor($realtime / (PERIOD / 2)) * (PERIOD / 2);
+        if (phase < EDGE_GUARD || phase > PERIOD / 2 - EDGE_GUARD)
+            #(2.0 * EDGE_GUARD);
     endtask
 
     initial begin
