@@ -98,5 +98,18 @@ CROSSINGS_JOBS ?= 2
 crossings: sequencer layout
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
+# ------------------------------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------------------------------
+# Long records of the model at typical, outside CI. The model bench runs first, and its fitted
+# parameters feed model/records.py, which writes doc/records.md with the date of the run.
+RECORDS := build/records/model
+
+.PHONY: records
+records: sequencer layout
+	rm -rf $(RECORDS)
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(RECORDS)
+	$(PYTHON) -m model.records $(RECORDS)/spec/model/tt/model_parameters.json doc/records.md
+
 clean:
 	rm -rf build

@@ -1,0 +1,38 @@
+# ======================================================================================================
+# monitor.py    storage thresholds and the switch
+# ======================================================================================================
+
+from dataclasses import dataclass
+
+
+@dataclass
+class Monitor:
+    """Thresholds read on a slow ramp, and the delay from a crossing to SWON on a fast one."""
+    rise_v: float
+    fall_v: float
+    rise_delay_s: float
+    fall_delay_s: float
+
+    def __post_init__(self):
+        if not self.fall_v < self.rise_v:
+            raise ValueError(f"monitor: falling threshold {self.fall_v} V not below rising {self.rise_v} V")
+        if self.rise_delay_s < 0 or self.fall_delay_s < 0:
+            raise ValueError("monitor: negative delay")
+
+    @property
+    def hysteresis_v(self):
+        return self.rise_v - self.fall_v
+
+    def next_state(self, closed, storage_v):
+        """Switch state after a settled storage voltage, with hysteresis."""
+        if closed:
+            return storage_v > self.fall_v
+        return storage_v >= self.rise_v
+
+
+@dataclass
+class Switch:
+    ron_ohm: float
+
+    def drop_v(self, current_a):
+        return self.ron_ohm * current_a
