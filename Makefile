@@ -99,6 +99,32 @@ crossings: sequencer layout
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # ------------------------------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------------------------------
+# The datasheet's PNGs in doc/, from runs of their own in build/plots/ (about 30 minutes on two cores),
+# and the layout picture. signoff sim exits 1 on a missed row as well as on a failed run, and a missed
+# row must still be drawn, so its status is ignored here. plots.py fails instead on every run that
+# left no complete table. `make plots-draw` draws again from the runs already in build/plots/.
+PLOTS      := build/plots
+PLOTS_JOBS ?= 2
+PLOTS_SIM  := signoff sim $(CONFIG) -j $(PLOTS_JOBS)
+
+.PHONY: plots plots-draw
+plots: sequencer layout layout-picture
+	rm -rf $(PLOTS)
+	-$(PLOTS_SIM) proof --corner tt --samples 0 --out $(PLOTS)/proof
+	-$(PLOTS_SIM) regulation --corner tt,slow_cold,fast_hot --samples 0 \
+	    --at vdd=1.85,2.1,2.5 --at iload=10e-6,30e-6,100e-6,150e-6 --out $(PLOTS)/regulation
+	-$(PLOTS_SIM) rejection --corner tt,slow_cold,fast_hot --samples 0 --out $(PLOTS)/rejection
+	-$(PLOTS_SIM) threshold --corner tt,slow_cold,fast_hot --samples 30 --out $(PLOTS)/threshold
+	-$(PLOTS_SIM) model --corner tt,slow_cold,fast_hot --samples 0 --out $(PLOTS)/model
+	$(MAKE) --no-print-directory plots-draw
+
+plots-draw:
+	$(PYTHON) scripts/plots.py --proof $(PLOTS)/proof --regulation $(PLOTS)/regulation \
+	    --rejection $(PLOTS)/rejection --threshold $(PLOTS)/threshold --model $(PLOTS)/model --out doc
+
+# ------------------------------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------------------------------
 # Long records of the model at typical, outside CI. The model bench runs first, and its fitted

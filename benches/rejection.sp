@@ -53,6 +53,7 @@ echo "vout_v = $&vout_v"
 ac dec 20 1k 10meg
 let rejection = db(v(vsto)/v(vout))
 let reference = db(v(vsto)/v(vrefr))
+wrdata rejection.dat rejection
 
 * A failed meas keeps the value it had, so each starts far out of range and is checked.
 let psrr_10k_db = -1000
