@@ -9,8 +9,8 @@ class WaveformError(Exception):
     pass
 
 
-def read_table(path, columns):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+def read_rows(path):
+    """Header and numbers of a table whose first line names its columns."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -20,9 +20,6 @@ def read_table(path, columns):
         raise WaveformError(f"{path}: too few lines")
 
     header = [name.lower() for name in lines[0]]
-    missing = [name for name in ["time", *columns] if name not in header]
-    if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)}")
     try:
         data = np.array([[float(value) for value in row] for row in lines[1:]])
     except ValueError as error:
@@ -31,6 +28,15 @@ def read_table(path, columns):
         raise WaveformError(f"{path}: rows and header differ in width")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a value is not finite")
+    return header, data
+
+
+def read_table(path, columns):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    header, data = read_rows(path)
+    missing = [name for name in ["time", *columns] if name not in header]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)}")
     if np.any(np.diff(data[:, 0]) < 0):
         raise WaveformError(f"{path}: time runs backwards")
 

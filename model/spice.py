@@ -8,6 +8,8 @@ import subprocess
 
 import numpy as np
 
+from measure.waveform import WaveformError, read_rows
+
 DECKS = os.path.join(os.path.dirname(__file__), "decks")
 
 # The same start-up as signoff's own runs, with the kit's compiled models.
@@ -96,22 +98,9 @@ def read_table(path, names):
     The scale comes back under its own header name (time or frequency).
     """
     try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise SimulationError(f"{path}: {error.strerror}") from error
-    if len(rows) < 3:
-        raise SimulationError(f"{path}: too few lines")
-
-    header = [name.lower() for name in rows[0]]
-    try:
-        data = np.array([[float(value) for value in row] for row in rows[1:]])
-    except ValueError as error:
-        raise SimulationError(f"{path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise SimulationError(f"{path}: rows and header differ in width")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: a value is not finite")
+        header, data = read_rows(path)
+    except WaveformError as error:
+        raise SimulationError(str(error)) from error
     if np.any(np.diff(data[:, 0]) < 0):
         raise SimulationError(f"{path}: the scale runs backwards")
 

@@ -18,7 +18,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.waveform import WaveformError, read_table
+from measure.waveform import WaveformError, read_rows, read_table
 
 LIMITS        = ROOT / "signoff" / "cunagate.limits.toml"
 CORNERS       = ["tt", "slow_cold", "fast_hot"]
@@ -140,23 +140,14 @@ def corner_order(corners):
 
 
 def read_columns(path, names):
-    """Numeric table with a header line naming its columns, split on commas or white space."""
-    rows = [line.replace(",", " ").split() for line in read_text(path).splitlines()
-            if line.strip() and not line.lstrip().startswith("#")]
-    if len(rows) < 3:
-        raise PlotError(f"{path}: too few lines")
-    header = [name.lower() for name in rows[0]]
+    """Numeric table with a header line naming its columns."""
+    try:
+        header, data = read_rows(path)
+    except WaveformError as error:
+        raise PlotError(str(error)) from error
     missing = [name for name in names if name not in header]
     if missing:
         raise PlotError(f"{path}: no column {', '.join(missing)}")
-    try:
-        data = np.array([[float(value) for value in row] for row in rows[1:]])
-    except ValueError as error:
-        raise PlotError(f"{path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise PlotError(f"{path}: rows and header differ in width")
-    if not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: a value is not finite")
     return {name: data[:, header.index(name)] for name in names}
 
 
@@ -318,17 +309,30 @@ def plot_regulation(folder, out):
 # Rejection against frequency
 # ------------------------------------------------------------------------------------------------------
 
+def per_corner(runs, read):
+    """One table a corner, from the run at that corner."""
+    tables = {}
+    for run in runs:
+        corner = run_corner(run)
+        if corner in tables:
+            raise PlotError(f"{run}: a second run at {corner}")
+        tables[corner] = read(run)
+    return tables
+
+
+def rejection_axis(axis):
+    axis.set_xlabel("frequency (Hz)", fontsize=8)
+    axis.set_ylabel("rejection VSTO to VOUT (dB)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+
+
 def plot_rejection(folder, out):
     runs = bench_runs(folder, "rejection")
     source = one_source(runs)
-    curves = {}
-    loads = set()
-    for run in runs:
-        corner = run_corner(run)
-        if corner in curves:
-            raise PlotError(f"{run}: a second run at {corner}")
-        curves[corner] = read_curve(run / "rejection.dat")
-        loads.add(run_parameter(run, "iload"))
+    curves = per_corner(runs, lambda run: read_curve(run / "rejection.dat"))
+    loads = {run_parameter(run, "iload") for run in runs}
     if len(loads) != 1:
         raise PlotError(f"{Path(folder) / 'spec' / 'rejection'}: runs at {len(loads)} loads, not one")
     load = loads.pop()
@@ -341,11 +345,7 @@ def plot_rejection(folder, out):
     floor_1m, _ = limits("rejection_1m")
     axis.plot([10e3], [floor_10k], "kv", markersize=6, label=f"limit at 10 kHz, {floor_10k:g} dB")
     axis.plot([1e6], [floor_1m], "v", color="0.5", markersize=6, label=f"stretch at 1 MHz, {floor_1m:g} dB")
-    axis.set_xlabel("frequency (Hz)", fontsize=8)
-    axis.set_ylabel("rejection VSTO to VOUT (dB)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    rejection_axis(axis)
     axis.set_title(f"Storage to output rejection at {load * 1e6:g} uA ({source_words(source)})", fontsize=9)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     caption(figure, folder, f"bench rejection, {source}")
@@ -355,12 +355,7 @@ def plot_rejection(folder, out):
 def plot_model(folder, out):
     runs = bench_runs(folder, "model")
     source = one_source(runs)
-    curves = {}
-    for run in runs:
-        corner = run_corner(run)
-        if corner in curves:
-            raise PlotError(f"{run}: a second run at {corner}")
-        curves[corner] = read_columns(run / "rejection_curve.txt", MODEL_COLUMNS)
+    curves = per_corner(runs, lambda run: read_columns(run / "rejection_curve.txt", MODEL_COLUMNS))
 
     figure, axis = plt.subplots(figsize=(7, 4))
     for corner in corner_order(curves):
@@ -370,11 +365,7 @@ def plot_model(folder, out):
                       label=f"{corner}, transistors")
         axis.semilogx(curve["frequency_hz"], curve["model_db"], linewidth=1.2, color=colour,
                       linestyle="--", label=f"{corner}, model")
-    axis.set_xlabel("frequency (Hz)", fontsize=8)
-    axis.set_ylabel("rejection VSTO to VOUT (dB)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    rejection_axis(axis)
     axis.set_title(f"Storage to output rejection, Python model against the transistors\n"
                    f"(transistors: {source_words(source)})", fontsize=9)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
