@@ -39,32 +39,47 @@ save fb fb_in gate gdrv vout vrefm vfb#branch vgate#branch
 * The bandgap has a second, low-current solution, so the operating point comes from a transient
 * after power-up alone, with Newton, gmin and source stepping switched off. Its step is 50 ns,
 * because 100 ns steps stopped at once at slow_cold and 2.5 V (singular matrix in an rhigh).
+* Every ac run finds its own operating point, so none is run on its own, and keepopinfo keeps
+* each one for the reference check.
 optran 0 0 0 50n 50u 0
-op
+option keepopinfo
 
-* reference check
-if length(v(vrefm)) = 0
-  echo "Error: loop found no operating point"
-  quit 1
-end
-let vrefm_v = v(vrefm)
-let vout_v = v(vout)
-if abs(vrefm_v - 0.6) > 0.03
-  echo "Error: VREFM at $&vrefm_v V, outside 0.600 V +/-5 %"
-  quit 1
-end
-echo "vrefm_v = $&vrefm_v"
-echo "vout_v = $&vout_v"
-
-* FB break
+* four injections
 alter @vfb[acmag]=1
 ac dec 40 100 1g
 alter @vfb[acmag]=0
 alter @ifb[acmag]=1
 ac dec 40 100 1g
 alter @ifb[acmag]=0
+alter @vgate[acmag]=1
+ac dec 40 100 1g
+alter @vgate[acmag]=0
+alter @igate[acmag]=1
+ac dec 40 100 1g
+
+* reference check of every operating point
+foreach point op1 op2 op3 op4
+  setplot $point
+  if length(v(vrefm)) = 0
+    echo "Error: loop found no operating point"
+    quit 1
+  end
+  let vrefm_v = v(vrefm)
+  if abs(vrefm_v - 0.6) > 0.03
+    echo "Error: VREFM at $&vrefm_v V, outside 0.600 V +/-5 %"
+    quit 1
+  end
+end
+setplot op1
+let vrefm_v = v(vrefm)
+let vout_v = v(vout)
+echo "vrefm_v = $&vrefm_v"
+echo "vout_v = $&vout_v"
+
+* FB break
+setplot ac2
 let tv = -ac1.v(fb)/ac1.v(fb_in)
-let ti = -(vfb#branch + 1)/vfb#branch
+let ti = -(ac2.vfb#branch + 1)/ac2.vfb#branch
 let t = (tv*ti - 1)/(2 + tv + ti)
 let tdb = db(t)
 * phase is unwrapped, so the margin is folded back into one turn
@@ -91,13 +106,9 @@ echo "ugf_khz = $&ugf_khz"
 wrdata fb_break.txt tdb tph
 
 * GATE break
-alter @vgate[acmag]=1
-ac dec 40 100 1g
-alter @vgate[acmag]=0
-alter @igate[acmag]=1
-ac dec 40 100 1g
+setplot ac4
 let tv = -ac3.v(gdrv)/ac3.v(gate)
-let ti = -(vgate#branch + 1)/vgate#branch
+let ti = -(ac4.vgate#branch + 1)/ac4.vgate#branch
 let t = (tv*ti - 1)/(2 + tv + ti)
 let tdb = db(t)
 let tph = 180 + 180/pi*cph(t)

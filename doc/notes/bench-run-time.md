@@ -28,6 +28,7 @@ given. Run times are for one thread, with other runs sharing the machine.
 | wake | largest step 20 ns | about 350 s against about 490 s under load (tt) | delays within 4 ns, kick within 0.01 mV at 50 ns; 50 ns stalled two crossed corners (below) |
 | supply | open state measured 40 us after the approach to 2.0 V, closed state from 30 us after READY, 160 us in all instead of 280 us | 43 % shorter | off and active currents within 0.1 nA |
 | threshold | hold at 1.85 V, below the lowest rising threshold, then 2.3 V and down to 1.7 V, 625 us instead of 850 us | 26 % shorter | rising threshold and hysteresis within 0.06 mV over 30 samples at every corner |
+| loop | no operating point of its own: each of the four ac runs finds its own, and `option keepopinfo` keeps every one for the VREFM check, which now covers all four | 26 s against 39 s a run (tt, 10 uA, alone) | both phase margins and crossings identical at 10, 30 and 100 uA (tt) |
 
 Two more were tried and not kept. A largest step of 0.5 us in the threshold bench stopped 6 of 60
 runs at slow_cold with 'timestep too small' in XQA01, and 1 us lost the falling threshold of one
