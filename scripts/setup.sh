@@ -5,9 +5,10 @@
 set -euo pipefail
 
 # Tools that the machine image provides are checked, not installed: ngspice, Yosys, Icarus,
-# KLayout and signoff come with it, and the kit lies in $PDK_ROOT.
+# KLayout, OpenROAD and signoff come with it, the kit lies in $PDK_ROOT and the OpenROAD flow
+# scripts in $FLOW_HOME.
 missing=()
-for tool in ngspice yosys iverilog vvp signoff make; do
+for tool in ngspice yosys iverilog vvp klayout openroad signoff make; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -16,6 +17,10 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 if [ ! -d "${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ]; then
     echo "setup: no ihp-sg13g2 kit under PDK_ROOT" >&2
+    exit 1
+fi
+if [ ! -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ]; then
+    echo "setup: no OpenROAD flow scripts under FLOW_HOME" >&2
     exit 1
 fi
 

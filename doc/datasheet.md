@@ -188,14 +188,14 @@ operating point by a transient from power-up alone, and fails its run when VREFM
 
 ## 6. Electrical characteristics
 
-The figures below come from the sign-off run of CI on a clean clone of commit 56fea5f, whose cells
-and benches are those of ede6ca9, made on 2026-12-25, at the corners of section 5.1. The netlist
+The figures below come from the whole CI run (`.ci/run`) on a clean clone of commit d97f617, made
+on 2026-12-25, at the corners of section 5.1. The netlist
 column says what was simulated. "Extracted core" means that the LDO core came from the extraction
 of its drawn layout and every other block from its schematic, as in every bench that holds the
 regulator. "Schematic" means that every block came from its schematic, and "RTL" that the figure
-comes from the sequencer's own benches in Icarus. The Python model and the sequencer's flow were not
-built in that run, so their rows have no figure here, and no figure in these tables comes from the
-model. Rows under mismatch give the range over the 30 samples at each corner. Every row that is not
+comes from the sequencer's own benches in Icarus. The model's row compares the Python model with
+the transistors of the extracted core at the same corner, and the flow's rows come from the routed
+sequencer. Rows under mismatch give the range over the 30 samples at each corner. Every row that is not
 met stands in section 10 with its reason.
 
 ### 6.1 Specification rows
@@ -221,11 +221,12 @@ The rows of the specification are listed below.
 | proof | every corner | 2 gated cycles | 2 | 2 | 2 | extracted core | met |
 | reference_startup | ramp in 1 us and in 1 ms | 0.57 to 0.63 V | 0.604 V | 0.606 V | 0.602 V | schematic | met |
 | reference_loop | bandgap amplifier | at least 45 deg | 90.4 deg | 99.5 deg | 83.2 deg | schematic | met |
-| model_rejection | 10 kHz, model against transistors | at most 3 dB | not in that run | | | model | section 7 |
+| model_rejection | 10 kHz, model against transistors | at most 3 dB | 0.36 dB | 0.20 dB | 0.51 dB | model, extracted core | met |
 | sequencer_bench | tt only | 0 failures | 0 | | | RTL | met |
 | sequencer_reset | tt only | 0 unknowns | 0 | | | RTL | met |
-| flow_setup, flow_hold | slow and fast, 5 % derate | no negative slack | not in that run | | | | no recorded figure |
-| flow_violations | routed sequencer | no violation | not in that run | | | | no recorded figure |
+| flow_setup | slow and fast Liberty, 5 % derate | no negative slack | 8.98 ns | | | routed sequencer | met |
+| flow_hold | slow and fast Liberty, 5 % derate | no negative slack | 0.121 ns | | | routed sequencer | met |
+| flow_violations | routing, antenna and DRC without the density rules | no violation | 0 | | | routed sequencer | met |
 
 ### 6.2 Project rows
 
@@ -242,7 +243,7 @@ The project holds the cases below as rows of its own, from the same run.
 | pgood_threshold | VOUT at which PGOOD rises | 1.02 to 1.08 V | 1.052 V | 1.052 V | 1.053 V | schematic | met |
 | pgood_delay | 10 mV overdrive | at most 1 us | 0.209 us | 0.209 us | 0.219 us | schematic | met |
 | pgood_level | VOUT when PGOOD rises | at least 1.02 V | 1.038 to 1.046 V | 1.024 to 1.032 V | 1.053 to 1.058 V | extracted core | met |
-| wake_overshoot | highest VOUT after a wake | at most 1.236 V | 1.211 to 1.217 V | 1.213 to 1.214 V | 1.225 to 1.230 V | extracted core | met |
+| wake_overshoot | highest VOUT after a wake | at most 1.236 V | 1.211 to 1.216 V | 1.213 to 1.214 V | 1.225 to 1.230 V | extracted core | met |
 | power_down_pgood | SWON falling to PGOOD falling | at most 100 ns | 1.4 ns | 1.4 to 1.5 ns | 1.3 ns | extracted core | met |
 | switch_resistance | 150 uA | at most 300 ohm | 125.8 ohm | 148.5 ohm | 102.4 ohm | schematic | met |
 | switch_turn_on | SWON at half to VSW at 90 % | at most 200 ns | 81.6 ns | 116.0 ns | 57.5 ns | schematic | met |
@@ -288,10 +289,12 @@ figures and the model's parameters are given in the document 'Long records of th
 
 The model's bench writes its rejection curve beside the transistors' at each corner. Figure 5 shows
 the two together. It comes from the run `signoff sim signoff/cunagate.toml model --corner
-tt,slow_cold,fast_hot --samples 0` in build/plots/model, made on 2026-12-25 after the sign-off run
-of section 6 on the model of commit 18934db, and its transistor curves hold the extracted LDO core.
-The model_rejection row judges the difference of the two at 10 kHz, which that run gives as
-0.36 dB at tt, 0.20 dB at slow_cold and 0.51 dB at fast_hot against the 3 dB limit. When the model
+tt,slow_cold,fast_hot --samples 0` in build/plots/model, made on 2026-12-25 on the model of commit
+18934db, and its transistor curves hold the extracted LDO core. The model_rejection row judges the
+difference of the two at 10 kHz, which the CI run of section 6 gives as 0.36 dB at tt, 0.20 dB at
+slow_cold and 0.51 dB at fast_hot against the 3 dB limit. Between 100 and 300 kHz the model reads
+1 to 2 dB low, because the feed-forward capacitor lowers 1/beta there from the 2 that the model
+takes. When the model
 bench leaves no curve, `make plots` draws the other plots and then fails, naming the missing file.
 
 ![Figure 5. Rejection of the model against the transistors](rejection_model.png)
@@ -299,10 +302,26 @@ bench leaves no curve, `make plots` draws the other plots and then fails, naming
 ## 8. Noise
 
 The output noise is an estimate from ngspice's `.noise` analysis at the operating point of the
-regulating macro, with the switch closed and the steady load, integrated over frequency. ngspice
-has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked
-sequencer and of the pulsed load is not in the estimate. The model carries the estimate into its
-records, and its figures are given there.
+regulating macro, with the switch closed, at 100 uA and at 30 uA of steady load. It is the model
+bench's own deck: the regulator with the bandgap and the closed switch on storage, as in the
+rejection bench, with the LDO core extracted. The density at VOUT is integrated from 10 Hz to
+10 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+noise of the clocked sequencer, of the pulsed load and of the switching is not in the estimate.
+The deck runs `.noise` with the sparse solver because KLU breaks it, and the bench fails unless
+one rhigh segment gives its thermal noise (4kTR) within 5 % at the same corner.
+
+The estimates below come from the model bench in the CI run of section 6.
+
+| corner | 100 uA, 10 Hz to 10 MHz | 30 uA, 10 Hz to 10 MHz | density at 10 kHz, 100 uA |
+|--------|-------------------------|------------------------|---------------------------|
+| tt | 956 uV rms | 884 uV rms | 2.75 uV/rtHz |
+| slow_cold | 883 uV rms | 794 uV rms | 2.74 uV/rtHz |
+| fast_hot | 990 uV rms | 925 uV rms | 2.62 uV/rtHz |
+
+In a `.noise` run at tt the largest contributors were the bandgap amplifier's input pair and load,
+branch B's mirror device, the VREFR copy and the resistors of leg B, which reach VOUT at the
+reference path's gain of 2. No
+row of the specification limits the noise, and the model's records carry the 30 uA figure at tt.
 
 ## 9. Layout
 
@@ -326,13 +345,14 @@ the attempts made for each.
 
 | item | status | reason |
 |------|--------|--------|
-| rise_threshold | not met | the reference spreads with about 7.5 mV sigma against a 3.5 mV target, mostly from the bandgap amplifier's offset, so sample 4 at fast_hot closes at 2.017 V |
+| rise_threshold | not met | the reference spreads with about 7.5 mV sigma, where about 3.0 mV is needed, mostly from the bandgap amplifier's offset, so sample 4 at fast_hot closes at 2.017 V |
 | output_voltage | not met | the same spread of the reference takes samples 4 and 27 outside in 16 of 360 runs |
 | wake_time | not met at slow_cold | from cold the reference comes alive only near 1.5 V of storage and is still 22 % off at 2.00 V, so PGOOD comes 12.2 us after the crossing |
 | cold_start_close | not met at slow_cold | for the same reason the first closing comes at 2.246 V |
 | reference_settling | not met on the cold start | 1.40 % at tt and 22.0 % at slow_cold, for the same reason |
 | rejection_1m (stretch) | not met | the loop gain has run out by 1 MHz (Figure 3) |
 | off_current_low (stretch) | not met | the bandgap alone is budgeted at 7 uA |
-| model_rejection, flow_setup, flow_hold, flow_violations | no figure from a whole sign-off run | the model and the sequencer's flow were built after the run of section 6 |
+| density rules on the routed sequencer | not checked | the kit's whole-chip density and fill rules cannot be met by a 100 um block alone, so the flow's DRC runs without them. They must be checked on the chip that contains the macro. |
+| records' power_good and sequencer current, wake delay | estimated | the records take 1.3 uA for power_good and the sequencer from the current budget and 5.7 us from closing to PGOOD beyond the comparator from the wake estimate, not from a simulation |
 | output noise | not judged | no row of the specification limits it, and the estimate of section 8 is reported with the model's records |
 | NBIAS step at closing | found, not mended | NBIAS steps up by about 35 mV when VSW rises and decays over about 1 us, likely from the LDO core's NBIAS-gated sinks. Every block meets its rows with it. |
