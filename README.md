@@ -94,12 +94,12 @@ The stretch row rejection_1m reaches 7.3 to 9.3 dB against its 20 dB, because th
 out by 1 MHz. The model's records show no illuminance band that cycles on 1 uF or 100 uF of storage:
 the macro never wakes at 0.5 and 1 klux and stays on at 5 and 10 klux (document 'Long records of
 the model'). `signoff run signoff/ldo_core.toml` on the drawn core passes DRC, LVS and its loop
-bench (SIGNOFF PASS). That CI run took 1,845 s on 8 cores, 45 s over the 30 minutes it aims at,
-and ended SIGNOFF OPEN on signoff/cunagate.toml and SIGNOFF PASS on signoff/ldo_core.toml. The
-three proofs took about 12 minutes each and started about 15 minutes into the spec check, and the
-planted faults took 176 s after it, 174 s of them the feed-forward fault's 9 loop runs. The loop
-bench has since dropped its separate operating point (26 s against 39 s a run), with the same
-figures at the three corners.
+bench (SIGNOFF PASS). That CI run took 1,845 s on 8 cores, and ended SIGNOFF OPEN on
+signoff/cunagate.toml and SIGNOFF PASS on signoff/ldo_core.toml. The loop bench has since dropped
+its separate operating point (26 s against 39 s a run). The CI run on a clean clone of commit
+a4a4a59, with that bench, gave every figure above unchanged and took 1,656 s, within the 30 minutes
+it aims at. In it the three proofs took about 12 minutes each and started about 12 minutes into the
+spec check, and the planted faults took 164 s after it.
 
 ## 3. Use
 

@@ -49,3 +49,8 @@ sharing the machine, and they started about 1,000 s into the spec check, after t
 regulation, wake and supply runs that come before them in the order of the rows. The 360 regulation
 runs of about 10 s each are now the largest share ahead of the proofs, and their operating-point
 transient cannot be shortened without moving VOUT.
+
+With the model and the sequencer's flow added, the two configurations run side by side and the
+loop bench without its separate operating point, CI on a clean clone of commit a4a4a59 took
+1,656 s, within its 30-minute aim. The proofs started about 12 minutes into the spec check, and
+the planted faults, whose feed-forward case reruns the nine loop runs, took 164 s after it.
