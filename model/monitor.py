@@ -23,16 +23,7 @@ class Monitor:
     def hysteresis_v(self):
         return self.rise_v - self.fall_v
 
-    def next_state(self, closed, storage_v):
-        """Switch state after a settled storage voltage, with hysteresis."""
-        if closed:
-            return storage_v > self.fall_v
-        return storage_v >= self.rise_v
-
 
 @dataclass
 class Switch:
     ron_ohm: float
-
-    def drop_v(self, current_a):
-        return self.ron_ohm * current_a

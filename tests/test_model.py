@@ -173,14 +173,6 @@ def test_monitor_thresholds_in_either_order():
         Monitor(1.90, 2.10, 0.3e-6, 0.4e-6)
 
 
-def test_monitor_hysteresis():
-    monitor = Monitor(2.10, 1.90, 0.0, 0.0)
-    assert monitor.next_state(False, 2.05) is False
-    assert monitor.next_state(False, 2.10) is True
-    assert monitor.next_state(True, 1.95) is True
-    assert monitor.next_state(True, 1.90) is False
-
-
 def threshold_table(rise_v=2.115, fall_v=1.903, rise_delay=0.3e-6, fall_delay=0.45e-6, chatter=False):
     """Threshold deck stimulus with an ideal comparator of known thresholds and delays."""
     corners = [(0, 0), (30e-6, 1.85), (100e-6, 1.85), (110e-6, 2.0), (130e-6, 2.0), (280e-6, 2.3),
