@@ -99,7 +99,10 @@ signoff/cunagate.toml and SIGNOFF PASS on signoff/ldo_core.toml. The loop bench 
 its separate operating point (26 s against 39 s a run). The CI run on a clean clone of commit
 a4a4a59, with that bench, gave every figure above unchanged and took 1,656 s, within the 30 minutes
 it aims at. In it the three proofs took about 12 minutes each and started about 12 minutes into the
-spec check, and the planted faults took 164 s after it.
+spec check, and the planted faults took 164 s after it. The next, on a clean clone of commit b943251
+(dead code removed from the model), gave the same worst figure for every row above and took 1,909 s:
+the spec check alone took 1,738 s, so a run can still go over the 30 minutes on this machine, and the
+proofs remain the critical path.
 
 ## 3. Use
 

@@ -54,3 +54,7 @@ With the model and the sequencer's flow added, the two configurations run side b
 loop bench without its separate operating point, CI on a clean clone of commit a4a4a59 took
 1,656 s, within its 30-minute aim. The proofs started about 12 minutes into the spec check, and
 the planted faults, whose feed-forward case reruns the nine loop runs, took 164 s after it.
+The next clean-clone run, of commit b943251 with no change to any bench, took 1,909 s: the spec
+check took 1,738 s and the three planted faults 144 s. Two runs of the same benches thus differ
+by about 250 s on this machine, and the aim is not met reliably; the proofs,
+which start behind the rows before them, are still what to shorten first.
