@@ -19,7 +19,8 @@ RESISTOR_MARGIN = 0.05          # rhigh density against 4kTR
 
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "PDK_ROOT"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_PROCESS",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"not set: {', '.join(missing)}")
@@ -143,8 +144,8 @@ def main():
 
     parameters = {
         "corner": env["SIGNOFF_CORNER"],
-        "process": os.environ.get("SIGNOFF_PROCESS", ""),
-        "vdd_v": float(os.environ.get("SIGNOFF_VDD", "nan")),
+        "process": env["SIGNOFF_PROCESS"],
+        "vdd_v": float(env["SIGNOFF_VDD"]),
         "temp_c": float(env["SIGNOFF_TEMP"]),
         "netlist": extracted_cells(env["SIGNOFF_NETLIST"]),
         "monitor": {"rise_v": monitor.rise_v, "fall_v": monitor.fall_v,

@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import functools
 import math
 import re
 import sys
@@ -120,7 +121,9 @@ def source_words(source):
     return "schematic"
 
 
+@functools.cache
 def read_limits():
+    """The locked limits, read once a run of this script."""
     try:
         return tomllib.loads(read_text(LIMITS))
     except tomllib.TOMLDecodeError as error:
