@@ -90,13 +90,68 @@ bandgap-record: sequencer layout
 	signoff sim $(CONFIG) startup --corner tt,slow_cold,fast_hot --samples 30 --at ramp_us=1 \
 	    --out build/signoff/bandgap-record | grep mismatch
 
-# Each block's shortest bench once at the crossed corners of flow/crossings.toml, two runs at a
-# time, outside CI. The table goes to doc/crossings.md with the date of the run.
-CROSSINGS_JOBS ?= 2
+# VREF's spread over 30 samples at tt with the kit's mismatch on one device group at a time, then
+# with the resistors' alone at the unit segment and at four times its area. One line a case in
+# build/split/split.txt.
+SPLIT_CASES := all load pair resistors diodes mirrors output convert rest
+SPLIT_JOBS  ?= 8
 
-.PHONY: crossings
-crossings: sequencer layout
-	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
+.PHONY: bandgap-split
+bandgap-split: sequencer layout
+	rm -rf build/split && mkdir -p build/split
+	for group in $(SPLIT_CASES); do \
+	    $(PYTHON) scripts/mismatch_split.py build/split/$$group $$group && \
+	    (cd build/split/$$group && signoff sim signoff/cunagate.toml reference --corner tt \
+	        --samples 30 -j $(SPLIT_JOBS) --out ../$$group.runs | sed "s/^/$$group: /") \
+	        | grep mismatch >> build/split/split.txt || exit 1; \
+	done
+	for scale in 1 2; do \
+	    $(PYTHON) scripts/mismatch_split.py build/split/r$$scale resistors output --resistor-scale $$scale && \
+	    (cd build/split/r$$scale && signoff sim signoff/cunagate.toml reference --corner tt \
+	        --samples 30 -j $(SPLIT_JOBS) --out ../r$$scale.runs | sed "s/^/resistors at $$scale x $$scale: /") \
+	        | grep mismatch >> build/split/split.txt || exit 1; \
+	done
+	cat build/split/split.txt
+
+# Each block's shortest bench once at the crossed corners of flow/crossings.toml, outside CI, by
+# `make -j 2 crossings`. Each run keeps what signoff printed in build/crossings/BENCH-CROSSING.txt.
+# signoff sim exits 1 on a missed row as well as on a failed run, and every run must still be kept,
+# so its status is ignored here. The wake runs are the longest and go first.
+CROSSINGS_CONFIG  := flow/crossings.toml
+CROSSINGS_DIR     := build/crossings
+CROSSINGS_HIGH    := slow_cold_high slow_cold_bcs sf_hot_high fs_hot_high
+CROSSINGS_LOW     := fast_hot_low fast_hot_wcs sf_cold_low fs_cold_low
+CROSSINGS_BENCHES := wake startup threshold power_switch regulation power_good
+CROSSINGS_RUNS    := $(foreach bench,$(CROSSINGS_BENCHES),\
+                         $(foreach crossing,$(CROSSINGS_HIGH) $(CROSSINGS_LOW),\
+                             $(CROSSINGS_DIR)/$(bench)-$(crossing).txt))
+
+# storage and load of each run
+crossing_bench   = $(word 1,$(subst -, ,$*))
+crossing_name    = $(word 2,$(subst -, ,$*))
+crossing_high    = $(filter $(crossing_name),$(CROSSINGS_HIGH))
+crossing_storage = $(if $(crossing_high),2.5,1.85)
+
+# The always-on blocks run at 3.0 V, the top of their survival range, at the high-storage crossings.
+# The regulation bench needs its storage given, because a row of its own sets 1.85 V.
+crossings_at_startup      = $(if $(crossing_high),--at vdd=3.0) --at ramp_us=1,1000
+crossings_at_power_switch = $(if $(crossing_high),--at vdd=3.0)
+crossings_at_regulation   = --at vdd=$(crossing_storage) --at iload=100e-6
+
+.PHONY: crossings crossings-threshold
+crossings: $(CROSSINGS_RUNS)
+
+$(CROSSINGS_DIR)/%.txt: sequencer layout
+	mkdir -p $(CROSSINGS_DIR)
+	-signoff sim $(CROSSINGS_CONFIG) $(crossing_bench) --corner $(crossing_name) --samples 0 -j 1 \
+	    $(crossings_at_$(crossing_bench)) --out $(CROSSINGS_DIR)/$* > $@ 2>&1
+
+# The threshold bench with 30 samples at one crossing, for the worst one found by `make crossings`.
+crossings-threshold: sequencer layout
+	test -n "$(CROSSING)" || { echo "usage: make crossings-threshold CROSSING=name" >&2; exit 2; }
+	mkdir -p $(CROSSINGS_DIR)
+	-signoff sim $(CROSSINGS_CONFIG) threshold --corner $(CROSSING) --samples 30 -j 2 \
+	    --out $(CROSSINGS_DIR)/threshold-$(CROSSING)-samples > $(CROSSINGS_DIR)/threshold-$(CROSSING)-samples.txt 2>&1
 
 # ------------------------------------------------------------------------------------------------------
 # Plots

@@ -56,6 +56,8 @@ if phase_at_unity < -999
 end
 let phase_margin_deg = 180 + phase_at_unity
 echo "phase_margin_deg = $&phase_margin_deg"
+let unity_khz = unity_hz / 1000
+echo "unity_khz = $&unity_khz"
 
 alter @Iprobe[acmag] = 0
 alter @Vsup[acmag] = 1

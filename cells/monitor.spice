@@ -51,10 +51,16 @@ XMI2  O1     INP    ST    ST    sg13_hv_pmos w=16u l=2u
 XML1  D1     D1     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 XML2  O1     D1     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 
+* Below the threshold O1 rose to ST, about 0.6 V above the second stage's trip, and on a fast rise
+* the pair's small overdrive spent most of the comparator's delay slewing O1 back down. XMC1 holds
+* O1 near 1 V instead. With its body at VSTO it turns on about 0.35 V above the trip and passes
+* under 0.1 nA at the trip itself, so the threshold does not move.
+XMC1  VSS    VSS    O1    VSTO  sg13_hv_pmos w=4u  l=0.5u
+
 * second stage
 * O2 has no pull-up but the biased load, so it stays low when the tail current is missing.
 XMS1  O2     O1     VSS   VSS   sg13_hv_nmos w=0.5u l=1u         ; small gate, O1 stays light
-XMS2  O2     PB     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u
+XMS2  O2     PB     VSTO  VSTO  sg13_hv_pmos w=2.5u l=20u        ; 250 nA
 XMS3  O2     ENB    VSS   VSS   sg13_hv_nmos w=0.5u l=1u         ; clears any state held before enable
 
 * ------------------------------------------------------------------------------------------------------
@@ -65,20 +71,17 @@ XMS3  O2     ENB    VSS   VSS   sg13_hv_nmos w=0.5u l=1u         ; clears any st
 * transistor threshold. Its own tap steps up while LEVEL is high to give the hysteresis.
 XMLR  INB    LEVELB TAPB  VSS   sg13_hv_nmos w=0.5u l=0.5u
 XMLF  INB    LEVEL  TAPH  VSS   sg13_hv_nmos w=0.5u l=0.5u
-XMLT  SL     PB     VSTO  VSTO  sg13_hv_pmos w=2.5u l=20u        ; 250 nA
+XMLT  SL     PB     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u         ; 100 nA
 XMJ1  DL     VREFM  SL    SL    sg13_hv_pmos w=2u  l=4u
 XMJ2  OL     INB    SL    SL    sg13_hv_pmos w=2u  l=4u
 XMK1  DL     DL     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 XMK2  OL     DL     VSS   VSS   sg13_hv_nmos w=1u  l=8u
 XMK3  LEVEL  OL     VSS   VSS   sg13_hv_nmos w=0.5u l=1u
-* The pull-up is slow on purpose, and LEVEL is held low until BGOK is high. Both comparators
-* may still read a reference that BGOK has only just passed, so LEVEL, and with it the enable,
-* rises about 1 us after BGOK, once the reference has moved to its value.
+* BGOK waits for the reference itself, and LEVEL runs alongside that wait. The pull-up into XCL
+* only keeps LEVEL from rising within about 0.3 us of the bias arriving, while the level
+* comparator settles.
 XMK4  LEVEL  PB     VSTO  VSTO  sg13_hv_pmos w=1u  l=20u         ; 100 nA
-XCL   LEVEL  VSS          cap_cmim     w=8u  l=8u                ; 96 fF, about 1 us to rise
-XMK7  LEVEL  BGOKB  VSS   VSS   sg13_hv_nmos w=0.5u l=1u
-XMK8  BGOKB  BGOK   VSS   VSS   sg13_hv_nmos w=0.5u l=1u
-XMK9  BGOKB  BGOK   VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
+XCL   LEVEL  VSS          cap_cmim     w=4u  l=4u                ; 24 fF
 XMK5  LEVELB LEVEL  VSS   VSS   sg13_hv_nmos w=0.5u l=1u
 XMK6  LEVELB LEVEL  VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
 
@@ -95,9 +98,10 @@ XMPA  EN     ENB    VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
 * ------------------------------------------------------------------------------------------------------
 
 * SWONB = NAND(O2, EN)
-XMN1  SWONB  O2     NX    VSS   sg13_hv_nmos w=0.5u l=1u
+* The gate trips low on O2, which its 250 nA pull-up has to charge.
+XMN1  SWONB  O2     NX    VSS   sg13_hv_nmos w=1u  l=0.45u
 XMN2  NX     EN     VSS   VSS   sg13_hv_nmos w=0.5u l=1u
-XMP1  SWONB  O2     VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
+XMP1  SWONB  O2     VSTO  VSTO  sg13_hv_pmos w=0.35u l=1u
 XMP2  SWONB  EN     VSTO  VSTO  sg13_hv_pmos w=0.5u l=1u
 
 XMN3  SWON   SWONB  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u

@@ -149,10 +149,8 @@ def measure(wave, vlogic):
             power_down(connection, time, wave, edges, vlogic, connection.down_faults, figures)
         if index and connection.close - found[index - 1].open < SETTLE_S:
             connection.wake_faults.append("switch chattered")
-        if index and not RISE_MIN_V <= figures["close_v"] <= RISE_MAX_V:
+        if not RISE_MIN_V <= figures["close_v"] <= RISE_MAX_V:
             connection.wake_faults.append(f"closed at {figures['close_v']:.3f} V")
-        if not index and figures["close_v"] < RISE_MIN_V:
-            connection.wake_faults.append(f"closed early at {figures['close_v']:.3f} V")
 
     # power-good with the switch open counts against the closing that follows
     for rise in pg_rises:

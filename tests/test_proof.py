@@ -16,17 +16,22 @@ END = 180e-6
 # Synthetic proof run
 # ------------------------------------------------------------------------------------------------------
 def synthetic(close_v=2.10, open_v=1.90, pg_delay=5e-6, ready_cycles=17, off_delay=20e-9,
-              overshoot=(0.0, 0.0, 0.0), undershoot=0.0, chatter=False):
+              overshoot=(0.0, 0.0, 0.0), undershoot=0.0, chatter=False, cold_close_v=None):
     """A cold start, then a short and a long light-off, each followed by a closing."""
+    cold_close_v = close_v if cold_close_v is None else cold_close_v
+    peak = max(2.20, cold_close_v + 0.05)
     time = np.arange(0, END, STEP)
-    corners = [(0, 0), (22e-6, 2.20), (55e-6, 2.20), (58e-6, 1.80), (61e-6, 2.20), (100e-6, 2.20),
+    corners = [(0, 0), (22e-6, peak), (55e-6, peak), (58e-6, 1.80), (61e-6, 2.20), (100e-6, 2.20),
                (104e-6, 1.75), (140e-6, 1.40), (147e-6, 2.20), (END, 2.20)]
     vsto = np.interp(time, *zip(*corners))
 
     swon = np.zeros_like(time)
     state = False
+    threshold = cold_close_v
     for index, level in enumerate(vsto):
-        state = level >= close_v if not state else level > open_v
+        if state and level <= open_v:
+            threshold = close_v
+        state = level >= threshold if not state else level > open_v
         swon[index] = level if state else 0.0
     if chatter:
         first = np.argmax(swon > 0)
@@ -93,7 +98,16 @@ def test_closing_at_falling_threshold_is_refused():
 
 
 def test_late_closing_fails_only_the_cycles():
-    assert counts(close_v=2.19, open_v=1.99) == (0, 1)
+    assert counts(close_v=2.19, open_v=1.99, cold_close_v=2.10) == (0, 1)
+
+
+@pytest.mark.parametrize("cold_close_v, expected", [(2.10, (2, 1)), (2.25, (2, 0)), (2.00, (2, 0))])
+def test_cold_start_closing_is_held_to_the_rising_threshold(cold_close_v, expected):
+    result = proof.measure(synthetic(cold_close_v=cold_close_v), VLOGIC)
+    assert (result["gated_cycles"], result["cold_start_ok"]) == expected
+    assert result["cold_close_v"] == pytest.approx(cold_close_v, abs=2e-3)
+    faults = result["connections"][0].faults
+    assert any("closed at" in fault for fault in faults) == (expected[1] == 0)
 
 
 def test_slow_power_down_is_refused():

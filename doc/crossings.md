@@ -3,8 +3,9 @@
 The shortest testbench of each block was run once at four corners that cross the locked ones: slow
 and cold process at high storage, fast and hot process at low storage, and both again with the
 resistors, capacitors and HBTs at the opposite corner to the MOS devices. The runs go through
-`signoff sim` on flow/crossings.toml, outside CI. The netlist column of section 2 says which blocks
-were extracted, and every other block is simulated from its schematic.
+`signoff sim` on flow/crossings.toml, outside CI, and `make crossings` keeps what each of them
+printed in build/crossings/. The netlist column of section 2 says which blocks were extracted, and
+every other block is simulated from its schematic.
 
 ## 1. Crossings
 
