@@ -87,7 +87,7 @@ signoff: sequencer layout
 # Bandgap alone, 30 samples at each corner, for the datasheet. Outside CI; the spread it prints is
 # recorded in doc/bandgap_mismatch.md with the date of the run.
 bandgap-record: sequencer layout
-	signoff sim $(CONFIG) startup --corner tt,slow_cold,fast_hot --samples 30 --at ramp_us=1 \
+	signoff sim $(CONFIG) reference --corner tt,slow_cold,fast_hot --samples 30 -j 8 \
 	    --out build/signoff/bandgap-record | grep mismatch
 
 # VREF's spread over 30 samples at tt with the kit's mismatch on one device group at a time, then
@@ -121,7 +121,7 @@ CROSSINGS_CONFIG  := flow/crossings.toml
 CROSSINGS_DIR     := build/crossings
 CROSSINGS_HIGH    := slow_cold_high slow_cold_bcs sf_hot_high fs_hot_high
 CROSSINGS_LOW     := fast_hot_low fast_hot_wcs sf_cold_low fs_cold_low
-CROSSINGS_BENCHES := wake startup threshold power_switch regulation power_good
+CROSSINGS_BENCHES := wake startup reference threshold power_switch regulation power_good
 CROSSINGS_RUNS    := $(foreach bench,$(CROSSINGS_BENCHES),\
                          $(foreach crossing,$(CROSSINGS_HIGH) $(CROSSINGS_LOW),\
                              $(CROSSINGS_DIR)/$(bench)-$(crossing).txt))

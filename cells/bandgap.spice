@@ -344,9 +344,14 @@ XQC192 NC NC VSS VSS npn13G2  selft=0
 * tail bias
 * The tails are copies of PT at a low overdrive, so they keep their current with about 0.15 V across
 * them at slow_cold, and their small gates let PT follow its bias within a microsecond.
+* The tails, STUP and BQ take their bias from a copy of NBIAS of their own. On the shared NBIAS, the
+* step that the regulator's sinks put on it as VSW rose raised the tails 2.5 times and moved VREFM
+* by 27 mV.
+XMOP  NBP    MG     VSTO   VSTO  sg13_hv_pmos w=1u   l=14u      ; 100 nA
+XMNP  NBP    NBP    VSS    VSS   sg13_hv_nmos w=1u   l=4u
 XMPS  PT     PREB   PTN    VSS   sg13_hv_nmos w=1u   l=1u
-XMPN1 PTN    NBIAS  VSS    VSS   sg13_hv_nmos w=1u   l=4u       ; 2 x 100 nA
-XMPN2 PTN    NBIAS  VSS    VSS   sg13_hv_nmos w=1u   l=4u
+XMPN1 PTN    NBP    VSS    VSS   sg13_hv_nmos w=1u   l=4u       ; 2 x 100 nA
+XMPN2 PTN    NBP    VSS    VSS   sg13_hv_nmos w=1u   l=4u
 * The pair's gates hold about 8 pF to ST while it is off, and a stage that came on only with the
 * core lifted ST by 0.7 V within a microsecond and pulled tap B up with it. While PRE is high the
 * start-up's reference current biases the tails in place of NBIAS, so the amplifier is running
@@ -423,8 +428,8 @@ XCw2  MG     VSS           cparasitic   c=5f
 * the precharge diode below, and PRE falls once the core check has passed for the hold time.
 XMS1  STUP1  VSS    VSTO   VSTO  sg13_hv_pmos w=0.5u l=50u
 XMS2  STUP   VSS    STUP1  VSTO  sg13_hv_pmos w=0.5u l=50u
-XMS3  STUP   NBIAS  VSS    VSS   sg13_hv_nmos w=4u   l=4u       ; falls near half the core current
-XMS4  STUP   NBIAS  SH     VSS   sg13_hv_nmos w=4u   l=4u       ; hysteresis
+XMS3  STUP   NBP    VSS    VSS   sg13_hv_nmos w=4u   l=4u       ; falls near half the core current
+XMS4  STUP   NBP    SH     VSS   sg13_hv_nmos w=4u   l=4u       ; hysteresis
 XMS5  SH     STUPB  VSS    VSS   sg13_hv_nmos w=1u   l=1u
 XMS6  STUPB  STUP   VSS    VSS   sg13_hv_nmos w=0.5u l=1u
 XMS7  STUPB  STUP   VSTO   VSTO  sg13_hv_pmos w=0.5u l=1u
@@ -518,7 +523,7 @@ XMH3  HD     HD     VSS    VSS   sg13_hv_nmos w=1u   l=4u
 XMH4  HP     HD     VSS    VSS   sg13_hv_nmos w=1u   l=4u
 XMH5  HP     HP     VSTO   VSTO  sg13_hv_pmos w=1u   l=4u
 XMH6  BQ     HP     VSTO   VSTO  sg13_hv_pmos w=1u   l=4u
-XMH7  BQ     NBIAS  VSS    VSS   sg13_hv_nmos w=1.6u l=4u       ; trips at 80 % of the replica current
+XMH7  BQ     NBP    VSS    VSS   sg13_hv_nmos w=1.6u l=4u       ; trips at 80 % of the replica current
 XCw3  BQ     VSS           cparasitic   c=2f
 
 * RAWB = NOT(BQ AND NOT PRE)

@@ -225,3 +225,125 @@ from its layout, every other block from its schematic.
      - Sign corrected and checked against the exact loop gain of a test loop.
      - reference_loop bench
      - Fix built; the regulator's loop bench was already right
+
+2. Findings on the third landing
+--------------------------------
+
+The landing that closed the proof at every corner and drew the LDO core was read as a design review,
+and the plan's answers were read once more. The findings and this landing's result are listed below,
+each result from the whole run named in the README's results unless another run is named. R30, R34,
+R35 and R36 belong to the regulator's gate drive, which is the next work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 15 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R23
+     - Switching the VREFL and VREFR copies off at their drains moves the shared mirror gate by a
+       tenth of the overdrive at every SWON edge, tens of millivolts on VREFM.
+     - blocks monitor_reference_kick
+     - Every output branch stays on at all times.
+     - wake bench, monitor_reference_kick
+     - @R23@
+   * - R24
+     - Larger mirrors and pair put the master's pole and the tap's pole under a 250 kHz crossing;
+       a faster master would take the power-down current to 11.8 uA.
+     - blocks reference_loop or off_current
+     - The amplifier drives the mirror gate, which is the dominant pole; the master goes.
+     - reference_loop, reference_crossing, supply
+     - @R24@
+   * - R25
+     - The sign-off's worst of 30 fixed-seed samples sits near 3.5 sigma, so 3.6 mV of VREF sigma
+       takes the output's worst sample to 39 mV against 36 mV.
+     - blocks output_voltage
+     - Target of 3.0 mV; split by device group on the sign-off's seeds.
+     - reference_sigma, Bandgap mismatch record
+     - @R25@
+   * - R26
+     - A first-stage load returned to VSS cannot give a gain of 20 at fast_hot.
+     - risks reference_loop and the cold start
+     - Gain of at least 12 at every corner, headroom table at fast_hot and at slow_cold.
+     - reference_loop, design note 'Bandgap: headroom'
+     - Open: the first stage's gain is 10.7 at tt, 14.3 at slow_cold and 8.1 at fast_hot (own AC
+       deck), and the reference regulates from about 1.6 V at slow_cold, not 1.45 V, limited by the
+       conversion stage (design note 'Bandgap: headroom')
+   * - R27
+     - The proofs started about 1,000 s into the sign-off, and CI missed its 30-minute aim.
+     - minor
+     - The proofs are the critical path.
+     - CI time printed by .ci/run
+     - @R27@
+   * - R28
+     - BGOK rose while VREFM was 4 to 10 % off, so a storage step to 2.0 V closed the switch at
+       1.98 to 1.996 V, and the start-up cycled at slow_cold at 2.3 V.
+     - blocks the intent of no_early_close
+     - BGOK rises only after the start-up's release and the headroom replica have held for longer
+       than the loop's settling, and falls whenever either fails.
+     - step bench: step_no_close, vrefm_margin, step_vout_peak; startup_vrefm_margin
+     - @R28@
+   * - R29
+     - At sf and 85 C the rising threshold's nominal is 2.071 V and two of 30 samples fall below
+       2.02 V.
+     - risks rise_threshold
+     - The master's driver goes; sf and fs at -40 C and 85 C join the crossed-corner record.
+     - Crossed-corner record
+     - @R29@
+   * - R31
+     - On a 210 mV/us rise the switch closed 0.42 us after the comparator's input crossed, at
+       2.181 V, and proof.py judged a cold-start closing against 2.02 V only.
+     - risks rise_threshold at high light
+     - Delay split by node before adding current; proof.py judges every closing against 2.02 to
+       2.18 V.
+     - rise_fast_close, tests of measure/proof.py
+     - @R31@
+   * - R32
+     - The 1 mV/us ramp at slow_cold stopped with 'timestep too small' in XQA01 with a 100 ns step.
+     - minor
+     - Find the cause in the circuit, not in the step.
+     - ramp bench
+     - With the second bandgap the same case (1 mV/us from 1.65 to 2.3 V at slow_cold, 100 ns
+       largest step, own deck from the ramp bench) ran through and closed at 2.094 V. The cause of
+       the first design's stall was not isolated.
+   * - R33
+     - scripts/crossings.py ran, parsed and judged what signoff checks.
+     - minor
+     - The script goes; `make crossings` keeps what `signoff sim` prints.
+     - Crossed-corner record
+     - Done
+   * - R35
+     - A capacitor from VSW to EO would bring EO's pole down to the crossing.
+     - blocks phase_margin
+     - EO returns its load to VSW at every frequency.
+     - loop bench
+     - Open: the regulator's gate drive is the next work
+   * - R36
+     - VOUT sags about 48 mV at 410 mV/us of storage fall.
+     - risks proof at corners
+     - Sag row at 10 and 100 uA, at most 20 mV.
+     - an own row of the sag
+     - Open: the regulator's gate drive is the next work
+   * - R37
+     - A 3 us BGOK wait after a release at 1.45 V cannot fit a 10 klux cold start, and LEVEL's
+       4.3 us after BGOK would make the 5 klux cold start close near 2.20 V.
+     - risks cold_start_close, wake_time
+     - LEVEL's delay runs alongside the wait, not after BGOK.
+     - wake bench's cold start
+     - @R37@
+   * - R38
+     - The power-down current has 0.22 uA of room, and a faster comparator could take 1.7 uA more.
+     - risks off_current
+     - Delay split by node first; every new always-on current held against the measured figure.
+     - supply bench, design note 'Monitor: late closing on a 210 mV/us rise'
+     - @R38@
+   * - R39
+     - A closing within 2.18 V at 210 mV/us cannot hold under mismatch.
+     - minor
+     - The row is judged at the nominal corners, read at SWON.
+     - rise_fast_close
+     - @R39@

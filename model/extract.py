@@ -52,13 +52,19 @@ def monitor(table):
 
     fast_rise = _one(rises, FAST_RISE_WINDOW, "rising edges")
     fast_fall = _one(falls, FAST_FALL_WINDOW, "falling edges")
-    up = crossings(time, vsto - rise_v, +1)
-    down = crossings(time, vsto - fall_v, -1)
-    up = up[(up >= FAST_RISE_WINDOW[0]) & (up <= fast_rise)]
-    down = down[(down >= FAST_FALL_WINDOW[0]) & (down <= fast_fall)]
-    if not up.size or not down.size:
-        raise SimulationError("threshold: SWON switched on a fast edge before storage reached the threshold")
-    return Monitor(rise_v, fall_v, fast_rise - float(up[-1]), fast_fall - float(down[-1]))
+    up = _nearest(crossings(time, vsto - rise_v, +1), FAST_RISE_WINDOW, fast_rise)
+    down = _nearest(crossings(time, vsto - fall_v, -1), FAST_FALL_WINDOW, fast_fall)
+    return Monitor(rise_v, fall_v, fast_rise - up, fast_fall - down)
+
+
+def _nearest(times, window, switched):
+    """The crossing of a threshold on a fast edge that belongs to SWON's switching there. The
+    monitor's compensated divider may lead storage by a few nanoseconds, so the crossing can also
+    follow the switching, and the delay is then negative."""
+    inside = times[(times >= window[0]) & (times <= window[1])]
+    if not inside.size:
+        raise SimulationError("threshold: storage never crossed the threshold on a fast edge")
+    return float(inside[np.argmin(np.abs(inside - switched))])
 
 
 def off_current(table):

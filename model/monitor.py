@@ -16,8 +16,9 @@ class Monitor:
     def __post_init__(self):
         if not self.fall_v < self.rise_v:
             raise ValueError(f"monitor: falling threshold {self.fall_v} V not below rising {self.rise_v} V")
-        if self.rise_delay_s < 0 or self.fall_delay_s < 0:
-            raise ValueError("monitor: negative delay")
+        # A lead of up to 0.1 us comes from the divider's compensation; more is a misread edge.
+        if self.rise_delay_s < -0.1e-6 or self.fall_delay_s < -0.1e-6:
+            raise ValueError("monitor: switching leads the threshold by more than 0.1 us")
 
     @property
     def hysteresis_v(self):

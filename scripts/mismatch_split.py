@@ -17,13 +17,14 @@ CELL = Path("cells/bandgap.spice")
 
 # Each group is a list of (subcircuit, instance pattern). A device in no group is in "rest".
 GROUPS = {
-    "load":      [("bandgap", r"XML\d"), ("bandgap_amp", r"XRL\w*")],
-    "pair":      [("bandgap", r"XMI\d"), ("bandgap_amp", r"XMI\d")],
+    "load":      [("bandgap", r"XML\d"), ("bandgap_drain", r"XR\w+")],
+    "pair":      [("bandgap", r"XMI\d")],
     "resistors": [("bandgap_leg", r"XR\w+"), ("bandgap", r"XR1[A-Z]")],
     "diodes":    [("bandgap", r"XQ\w+")],
     "mirrors":   [("bandgap", r"XM[AB]\d+")],
     "output":    [("bandgap", r"XMOM\d*"), ("bandgap_load", r"XR\w+")],
-    "convert":   [("bandgap_amp", r"XM[CD]\d")],
+    "convert":   [("bandgap", r"XMC\d"), ("bandgap", r"XMN[1-4]"), ("bandgap", r"XMP[12]"),
+                  ("bandgap_degeneration", r"XR\w+")],
 }
 
 DEVICE = re.compile(r"^(X\w+)\s.*\b(sg13_hv_pmos|sg13_hv_nmos|rhigh|npn13G2|cap_cmim)\b", re.I)

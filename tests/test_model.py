@@ -203,6 +203,20 @@ def test_thresholds_and_delays_from_the_threshold_deck():
     assert result.fall_delay_s == pytest.approx(0.45e-6, abs=0.02e-6)
 
 
+def test_small_lead_on_a_fast_edge_is_a_negative_delay():
+    table = threshold_table()
+    fast = (table["time"] >= 600e-6) & (table["time"] <= 604e-6) & (table["vsto"] >= 2.113)
+    table["swon"] = np.where(fast, table["vsto"], table["swon"])
+    result = extract.monitor(table)
+    assert -0.03e-6 < result.rise_delay_s < 0
+
+
+def test_lead_beyond_the_compensation_is_refused():
+    Monitor(2.10, 1.90, -0.05e-6, 0.4e-6)
+    with pytest.raises(ValueError):
+        Monitor(2.10, 1.90, -0.5e-6, 0.4e-6)
+
+
 def test_chattering_switch_raises():
     with pytest.raises(SimulationError):
         extract.monitor(threshold_table(chatter=True))
