@@ -14,9 +14,10 @@ P2. The plan was fixed for each finding, and no limit of the specification was e
 -----------
 
 The table below lists each finding with its failing case, its severity, the fix and the bench or
-test that covers it. The last column gives the result of the current design from the whole
-`signoff run signoff/cunagate.toml` of 2026-12-24 named in the README's results: the LDO core extracted
-from its layout, every other block from its schematic.
+test that covers it. The last column gives the result of the first bandgap design from the whole
+`signoff run signoff/cunagate.toml` of 2026-12-24: the LDO core extracted from its layout, every
+other block from its schematic. Section 2 gives the findings on the third landing with the results
+of the second bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -250,21 +251,21 @@ R35 and R36 belong to the regulator's gate drive, which is the next work.
      - blocks monitor_reference_kick
      - Every output branch stays on at all times.
      - wake bench, monitor_reference_kick
-     - @R23@
+     - Met: every copy stays on; VREFM moves 1.4 to 2.7 mV around a closing (monitor_reference_kick), after the amplifier took a bias copy of its own
    * - R24
      - Larger mirrors and pair put the master's pole and the tap's pole under a 250 kHz crossing;
        a faster master would take the power-down current to 11.8 uA.
      - blocks reference_loop or off_current
      - The amplifier drives the mirror gate, which is the dominant pole; the master goes.
      - reference_loop, reference_crossing, supply
-     - @R24@
+     - The master is gone and MG is the dominant pole; reference_loop met (60.5 to 83.0 deg) but reference_crossing open at 72 to 115 kHz (pending); off_current 9.91 uA at tt, met
    * - R25
      - The sign-off's worst of 30 fixed-seed samples sits near 3.5 sigma, so 3.6 mV of VREF sigma
        takes the output's worst sample to 39 mV against 36 mV.
      - blocks output_voltage
      - Target of 3.0 mV; split by device group on the sign-off's seeds.
      - reference_sigma, Bandgap mismatch record
-     - @R25@
+     - Open: VREF sigma 4.7 mV at tt over 30 samples (reference_sigma, pending); the split by group is in the Bandgap mismatch record
    * - R26
      - A first-stage load returned to VSS cannot give a gain of 20 at fast_hot.
      - risks reference_loop and the cold start
@@ -278,7 +279,7 @@ R35 and R36 belong to the regulator's gate drive, which is the next work.
      - minor
      - The proofs are the critical path.
      - CI time printed by .ci/run
-     - @R27@
+     - Open: the CI run took 3,400 s; the rows before the proofs take about 26 minutes of the machine, and each proof about 19 minutes (design note 'Bench run time')
    * - R28
      - BGOK rose while VREFM was 4 to 10 % off, so a storage step to 2.0 V closed the switch at
        1.98 to 1.996 V, and the start-up cycled at slow_cold at 2.3 V.
@@ -286,14 +287,14 @@ R35 and R36 belong to the regulator's gate drive, which is the next work.
      - BGOK rises only after the start-up's release and the headroom replica have held for longer
        than the loop's settling, and falls whenever either fails.
      - step bench: step_no_close, vrefm_margin, step_vout_peak; startup_vrefm_margin
-     - @R28@
+     - Met on the steps: no closing on the 2.0 V step at any corner, and at least 2.287 V on the others (step_no_close), vrefm_margin at least 23 mV. Open: VOUT 1.686 V after the 3.0 V step at fast_hot (step_vout_peak), startup_vrefm_margin -3.3 mV at tt, and a cold start at fs and 85 C closed at 1.987 V (Crossed-corner record); all pending
    * - R29
      - At sf and 85 C the rising threshold's nominal is 2.071 V and two of 30 samples fall below
        2.02 V.
      - risks rise_threshold
      - The master's driver goes; sf and fs at -40 C and 85 C join the crossed-corner record.
      - Crossed-corner record
-     - @R29@
+     - Done: the threshold's nominal rise lies within 2.100 to 2.107 V at the eight crossings; 30 samples at sf_cold_low are in build/crossings (Crossed-corner record). Findings at the crossings are listed in pending
    * - R31
      - On a 210 mV/us rise the switch closed 0.42 us after the comparator's input crossed, at
        2.181 V, and proof.py judged a cold-start closing against 2.02 V only.
@@ -301,7 +302,7 @@ R35 and R36 belong to the regulator's gate drive, which is the next work.
      - Delay split by node before adding current; proof.py judges every closing against 2.02 to
        2.18 V.
      - rise_fast_close, tests of measure/proof.py
-     - @R31@
+     - Met: SWON rises at 2.127 to 2.133 V of storage on a 210 mV/us rise (rise_fast_close); proof.py judges every closing against 2.02 to 2.18 V, with tests
    * - R32
      - The 1 mV/us ramp at slow_cold stopped with 'timestep too small' in XQA01 with a 100 ns step.
      - minor
@@ -334,16 +335,16 @@ R35 and R36 belong to the regulator's gate drive, which is the next work.
      - risks cold_start_close, wake_time
      - LEVEL's delay runs alongside the wait, not after BGOK.
      - wake bench's cold start
-     - @R37@
+     - LEVEL no longer waits for BGOK. Open: with BGOK's 4.5 us wait the cold start closes at 2.24 V at tt and 2.26 V at slow_cold (cold_start_close, wake_time, pending)
    * - R38
      - The power-down current has 0.22 uA of room, and a faster comparator could take 1.7 uA more.
      - risks off_current
      - Delay split by node first; every new always-on current held against the measured figure.
      - supply bench, design note 'Monitor: late closing on a 210 mV/us rise'
-     - @R38@
+     - Met: the delay split by node first, no current added; off_current 9.91 uA at tt
    * - R39
      - A closing within 2.18 V at 210 mV/us cannot hold under mismatch.
      - minor
      - The row is judged at the nominal corners, read at SWON.
      - rise_fast_close
-     - @R39@
+     - Met, judged at the nominal corners at SWON

@@ -35,36 +35,39 @@ the regulator, power-good and the sequencer live behind the switch.
 ## 2. Results
 
 The figures below come from the whole CI run (`.ci/run`, from an empty HOME) on a clean clone of
-commit d97f617, made on 2026-12-25, at the corners tt (2.1 V, 25 C), slow_cold (ss, 1.85 V, -40 C)
-and fast_hot (ff, 2.5 V, 85 C). In every bench that holds the regulator the LDO core is the one
-extracted from its drawn layout, and every other analog block is simulated from its schematic.
-"Extracted core" below marks those rows, "schematic" the benches without the regulator, "model"
-the Python model's row and "RTL" the sequencer's own benches in Icarus. Rows under mismatch give the
-range over 30 samples at each corner. The datasheet (doc/datasheet.md, section 6) gives the same
-rows with their conditions, and its sections 7 and 8 give the model's records and the noise
-estimate. Every row that is not met stands in `signoff/pending` with its reason, and CI prints
-that list.
+commit 48040d6, made on 2026-12-25, at the corners tt (2.1 V, 25 C), slow_cold (ss, 1.85 V, -40 C)
+and fast_hot (ff, 2.5 V, 85 C), with the second bandgap design. In every bench that holds the
+regulator the LDO core is the one extracted from its drawn layout, and every other analog block is
+simulated from its schematic. "Extracted core" below marks those rows, "schematic" the benches
+without the regulator, "model" the Python model's row and "RTL" the sequencer's own benches in
+Icarus. Rows under mismatch give the range over the runs with a value at each corner. That run
+ended SIGNOFF FAIL on signoff/cunagate.toml, because four rows that fail in it (rise_threshold,
+hysteresis, no_early_close, survives_3v0) were not yet in `signoff/pending`; they are listed there
+since, with their reasons, and the run was not repeated. It ended SIGNOFF PASS on
+signoff/ldo_core.toml, and every planted fault was caught. The datasheet (doc/datasheet.md) gives
+the rows with their conditions, and `signoff/pending` every row that is not met, with its reason
+and attempts.
 
 | row | limit | tt | slow_cold | fast_hot | source | status |
 |-----|-------|----|-----------|----------|--------|--------|
-| rise_threshold | 2.02 to 2.18 V | 2.020 to 2.165 V | 2.026 to 2.178 V | 2.017 to 2.156 V | schematic | open, sample 4 of 30 outside at fast_hot |
-| hysteresis | 175 to 225 mV | 199.0 to 220.7 mV | 201.2 to 223.2 mV | 196.5 to 218.0 mV | schematic | met |
-| no_early_close | at least 2.02 V | 2.116 V | 2.125 V | 2.106 V | extracted core | met |
-| survives_3v0 | 1.795 to 2.005 V | 1.895 V | 1.903 V | 1.890 V | extracted core | met |
-| output_voltage | 1.164 to 1.236 V | 1.161 to 1.237 V | 1.166 to 1.244 V | 1.157 to 1.232 V | extracted core | open, samples 4 and 27 of 30 outside (16 of 360 runs) |
-| rejection_10k | at least 26 dB | 34.6 dB | 31.3 dB | 37.8 dB | extracted core | met |
-| rejection_1m (stretch) | at least 20 dB | 9.1 dB | 7.3 dB | 9.3 dB | extracted core | not met |
-| undershoot | at most 80 mV | 27.7 mV | 28.4 mV | 29.0 mV | extracted core | met |
-| phase_margin | at least 45 deg | 58.4 deg | 49.3 deg | 52.6 deg | extracted core | met |
-| wake_time | at most 10 us | 4.4 to 6.5 us | 7.8 to 12.2 us | 2.9 to 3.1 us | extracted core | open at slow_cold from cold |
-| active_current | at most 30 uA | 18.9 uA | | | extracted core | met |
-| off_current | at most 10 uA | 9.78 uA | | | extracted core | met |
-| off_current_low (stretch) | at most 4 uA | 9.78 uA | | | extracted core | not met |
+| rise_threshold | 2.02 to 2.18 V | 2.062 to 2.149 V | 2.068 to 2.174 V | 2.061 to 2.154 V | schematic | open: sample 4 at slow_cold never closes, samples 3 and 27 open early |
+| hysteresis | 175 to 225 mV | 206.5 to 214.4 mV | 26.9 to 215.9 mV | 204.9 to 213.1 mV | schematic | open at slow_cold, samples 3, 4 and 27 |
+| no_early_close | at least 2.02 V | 2.098 V | no value | 2.096 V | extracted core | open: the ramp stops at slow_cold |
+| survives_3v0 | 1.795 to 2.005 V | 1.887 V | no value | 1.880 V | extracted core | open: the ramp stops at slow_cold |
+| output_voltage | 1.164 to 1.236 V | 1.182 to 1.219 V | 1.186 to 1.219 V | 1.181 to 1.223 V | extracted core | open: 6 of 360 runs at fast_hot give no value |
+| rejection_10k | at least 26 dB | 37.3 dB | 34.3 dB | 40.0 dB | extracted core | met |
+| rejection_1m (stretch) | at least 20 dB | 9.1 dB | 7.2 dB | 9.2 dB | extracted core | not met |
+| undershoot | at most 80 mV | 27.6 mV | 28.4 mV | 28.9 mV | extracted core | met |
+| phase_margin | at least 45 deg | 58.8 to 72.8 deg | 49.7 to 72.8 deg | 52.1 to 75.4 deg | extracted core | met |
+| wake_time | at most 10 us | 3.6 to 9.4 us | 6.7 to 19.4 us | 2.3 to 2.5 us | extracted core | open at slow_cold from cold |
+| active_current | at most 30 uA | 19.1 uA | | | extracted core | met |
+| off_current | at most 10 uA | 9.91 uA | | | extracted core | met |
+| off_current_low (stretch) | at most 4 uA | 9.91 uA | | | extracted core | not met |
 | proof_typical | 2 gated cycles | 2 | | | extracted core | met |
-| proof | 2 gated cycles | 2 | 2 | 2 | extracted core | met |
-| reference_startup | 0.57 to 0.63 V | 0.604 V | 0.606 V | 0.602 V | schematic | met |
-| reference_loop | at least 45 deg | 90.4 deg | 99.5 deg | 83.2 deg | schematic | met |
-| model_rejection | at most 3 dB | 0.36 dB | 0.20 dB | 0.51 dB | model against extracted core | met |
+| proof | 2 gated cycles | 2 | 1 | 2 | extracted core | open at slow_cold |
+| reference_startup | 0.57 to 0.63 V | 0.600 V | 0.600 V | 0.601 V | schematic | met |
+| reference_loop | at least 45 deg | 71.4 deg | 60.5 deg | 83.0 deg | schematic | met |
+| model_rejection | at most 3 dB | 0.02 dB | 0.12 dB | 0.44 dB | model against extracted core | met |
 | sequencer_bench | 0 failures | 0 | | | RTL | met |
 | sequencer_reset | 0 unknowns | 0 | | | RTL | met |
 | flow_setup | no negative slack | 8.98 ns | | | routed sequencer, slow and fast Liberty | met |
@@ -75,34 +78,35 @@ The project's own rows from the same run are these.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |-----|-------|----|-----------|----------|--------|
-| cold_start_close | at most 2.18 V | 2.148 V | 2.246 V | 2.139 V | open at slow_cold |
-| proof_cold_start | 1 correct cold start | 1 | | | met |
-| reference_settling | at most 1 % | 0.34 to 1.40 % | 0.67 to 22.0 % | 0.61 to 0.68 % | open on the cold start at tt and slow_cold |
-| monitor_reference_kick | at most 5 mV | 3.1 to 3.6 mV | 4.1 to 4.5 mV | 2.6 to 2.8 mV | met |
-| reference_rejection | at least 46 dB | 55.0 dB | 52.4 dB | 58.1 dB | met |
-| headroom_150u | at least 0 V | | 0.113 V | | met |
+| cold_start_close | at most 2.18 V | 2.242 V | 2.264 V | 2.037 V | open at tt and slow_cold |
+| proof_cold_start | 1 correct cold start | 0 | | | open: closes at 2.246 V |
+| reference_settling | at most 1 % | 0.03 to 7.9 % | 1.5 to 18.5 % | 0.16 to 3.9 % | open |
+| reference_sigma | at most 3.0 mV | 4.7 mV | | | open (tt only; 4.2 and 5.7 mV at slow_cold and fast_hot in the Bandgap mismatch record) |
+| reference_crossing | at least 250 kHz | 99.9 kHz | 115.3 kHz | 71.5 kHz | open |
+| reference_tc | at most 20 ppm/C | 10.9 ppm/C | 17.3 ppm/C | 16.4 ppm/C | met |
+| startup_vrefm_margin | at least 0 V | -3.3 mV | 72 mV | 0.6 mV | open at tt, 1 us ramp |
+| step_no_close | at least 2.02 V, none on the 2.0 V step | 2.292 V, none | 2.293 V, none | 2.287 V, none | met |
+| vrefm_margin | at least 0 V | 23 mV | 28 mV | 28 mV | met |
+| step_vout_peak | at most 1.236 V | 1.200 V | 1.201 V | 1.686 V | open at fast_hot |
+| rise_fast_close | at most 2.18 V | 2.127 V | 2.130 V | 2.133 V | met |
+| monitor_reference_kick | at most 5 mV | 1.4 to 2.0 mV | 1.7 to 2.7 mV | 1.4 to 1.6 mV | met |
+| reference_rejection | at least 46 dB | 86.3 dB | 61.7 dB | 68.5 dB | met |
+| headroom_150u | at least 0 V | | 0.110 V | | met |
 | pgood_threshold | 1.02 to 1.08 V | 1.052 V | 1.052 V | 1.053 V | met |
 | pgood_delay | at most 1 us | 0.209 us | 0.209 us | 0.219 us | met |
-| pgood_level | at least 1.02 V | 1.038 to 1.046 V | 1.024 to 1.032 V | 1.053 to 1.058 V | met |
-| wake_overshoot | at most 1.236 V | 1.211 to 1.216 V | 1.213 to 1.214 V | 1.225 to 1.230 V | met |
-| power_down_pgood | at most 100 ns | 1.4 ns | 1.4 to 1.5 ns | 1.3 ns | met |
+| pgood_level | at least 1.02 V | 1.026 to 1.035 V | 1.012 to 1.019 V | 1.034 to 1.051 V | open at slow_cold |
+| wake_overshoot | at most 1.236 V | 1.200 to 1.203 V | 1.201 V | 1.215 to 1.219 V | met |
+| power_down_pgood | at most 100 ns | 1.4 ns | 1.4 ns | 1.3 ns | met |
 | switch_resistance | at most 300 ohm | 125.8 ohm | 148.5 ohm | 102.4 ohm | met |
 | switch_turn_on | at most 200 ns | 81.6 ns | 116.0 ns | 57.5 ns | met |
 | switch_static | at most 50 nA | 0.56 nA | 0.42 nA | 0.86 nA | met |
 
-The stretch row rejection_1m reaches 7.3 to 9.3 dB against its 20 dB, because the loop gain has run
-out by 1 MHz. The model's records show no illuminance band that cycles on 1 uF or 100 uF of storage:
-the macro never wakes at 0.5 and 1 klux and stays on at 5 and 10 klux (document 'Long records of
-the model'). `signoff run signoff/ldo_core.toml` on the drawn core passes DRC, LVS and its loop
-bench (SIGNOFF PASS). That CI run took 1,845 s on 8 cores, and ended SIGNOFF OPEN on
-signoff/cunagate.toml and SIGNOFF PASS on signoff/ldo_core.toml. The loop bench has since dropped
-its separate operating point (26 s against 39 s a run). The CI run on a clean clone of commit
-a4a4a59, with that bench, gave every figure above unchanged and took 1,656 s, within the 30 minutes
-it aims at. In it the three proofs took about 12 minutes each and started about 12 minutes into the
-spec check, and the planted faults took 164 s after it. The next, on a clean clone of commit b943251
-(dead code removed from the model), gave the same worst figure for every row above and took 1,909 s:
-the spec check alone took 1,738 s, so a run can still go over the 30 minutes on this machine, and the
-proofs remain the critical path.
+The stretch row rejection_1m reaches 7.2 to 9.2 dB against its 20 dB, because the loop gain has run
+out by 1 MHz. The model's records show no illuminance band that cycles on 1 uF or 100 uF of storage
+(document 'Long records of the model', made with the first bandgap). That CI run took 3,400 s on 8
+cores, over the 30 minutes it aims at: the 360 regulation runs, the 90 threshold runs and the supply
+bench come before the three proofs in the order of the rows, and the proofs then take about 19
+minutes each (design note 'Bench run time').
 
 ## 3. Use
 

@@ -76,3 +76,16 @@ The groups above add in quadrature to 3.9 mV. The input pair is 420 um2 a side, 
 of the plan, because the larger pair's gate charge upset the start-up (design note 'Bandgap: second
 design'). The loads' share is twice the target because the first stage's gain is 8 to 14, not the
 12 or more of the plan, and the narrow segments were chosen for the stage's speed.
+
+The second design's outputs over 30 samples at each corner, from `make bandgap-record` on 2026-12-25
+(the reference bench, bandgap alone at the corner's storage, schematic), are given below in volts.
+
+| corner | VREFM range | VREFM sigma | VREFL sigma | VREFR sigma |
+|--------|-------------|-------------|-------------|-------------|
+| tt | 0.5884 to 0.6092 | 0.00470 | 0.00454 | 0.00474 |
+| slow_cold | 0.5902 to 0.6096 | 0.00419 | 0.00398 | 0.00427 |
+| fast_hot | 0.5889 to 0.6111 (28 samples) | 0.00568 (28 samples) | | |
+
+At fast_hot two samples (16 and 28) found no operating point within 5 % of 0.600 V: their cores
+settled near 1.1 to 1.2 times their current with VREFM at 0.704 and 0.663 V, the state in which the
+first stage runs into triode (design note 'Bandgap: second design').

@@ -5,8 +5,9 @@
 cunagate is a power-gating macro for IHP SG13G2 on a light-harvesting sensor chip. It connects the
 1.2 V domain of the sensor to the storage capacitor of a small solar cell once storage rises past
 2.10 V, and disconnects it 200 mV lower. Storage (VSTO) is its only supply. A current-mode bandgap
-on npn13G2 diodes (16 unit instances against 128 at a 4:1 current ratio) gives three separate
-0.600 V references and a bias line. The monitor compares a divider tap of storage against VREFM,
+on npn13G2 diodes (24 unit instances against 192 at a 4:1 current ratio) gives three separate
+0.600 V references and a bias line. Its amplifier, a resistor-loaded first stage and a small
+conversion stage, drives the mirror gate directly, which is the loop's dominant pole. The monitor compares a divider tap of storage against VREFM,
 and its output SWON selects the tap, so the hysteresis comes from the divider. SWON drives an hv
 PMOS switch from VSTO to VSW. A two-stage Miller regulator with its capacitor from VOUT to the first
 stage, a PMOS follower and an hv PMOS pass device regulates VOUT to 1.20 V on a 100 pF MIM
@@ -132,14 +133,15 @@ The sequencer runs on VOUT from CLK. Its behaviour is listed below.
 
 ### 4.3 Cold start
 
-From empty storage the bandgap's start-up holds the amplifier output on a clamp until a core check
-(VREFM against the 10/14 tap of leg A) passes and the amplifier has taken over. A core that falls
-back below its check is started again. BGOK, which enables the monitor, follows the same check, so
-the monitor cannot act on a reference that is still low. On the cold start from the solar cell the
-reference is within 1.4 % as storage passes 2.00 V at tt and 0.6 % at fast_hot. At slow_cold the
-mirrors need about 1.0 V of gate, so the core comes alive only near 1.5 V of storage and is still
-22 % low at 2.00 V, and the first closing comes late. After a light-off the reference keeps
-running. Section 10 lists the cold start at slow_cold as open.
+From empty storage the bandgap's start-up switches a diode of ten mirror units onto the mirror gate,
+kicks the gate down from storage while the core current is below half, and precharges the diodes of
+the PTAT branch. Once the core check (VREFM against the 10/14 tap of leg A) passes, the diode stays
+on for about 1.5 us more while the core nodes settle, and then the amplifier takes over. BGOK, which
+enables the monitor, rises only after the start-up's release and the amplifier's headroom replica
+have held for about 4.5 us, and falls at once when either fails, so a storage step to 2.0 V never
+closes the switch. The wait makes the first closing from empty storage late, near 2.24 V at tt and
+2.26 V at slow_cold, and at slow_cold, where the reference regulates only from about 1.6 V of
+storage, the relight after a long light-off closes late as well. Section 10 lists these cases.
 
 ## 5. Operating conditions
 
@@ -188,71 +190,80 @@ operating point by a transient from power-up alone, and fails its run when VREFM
 
 ## 6. Electrical characteristics
 
-The figures below come from the whole CI run (`.ci/run`) on a clean clone of commit d97f617, made
-on 2026-12-25, at the corners of section 5.1. The netlist
-column says what was simulated. "Extracted core" means that the LDO core came from the extraction
-of its drawn layout and every other block from its schematic, as in every bench that holds the
-regulator. "Schematic" means that every block came from its schematic, and "RTL" that the figure
-comes from the sequencer's own benches in Icarus. The model's row compares the Python model with
-the transistors of the extracted core at the same corner, and the flow's rows come from the routed
-sequencer. Rows under mismatch give the range over the 30 samples at each corner. Every row that is not
-met stands in section 10 with its reason.
+The figures below come from the whole CI run (`.ci/run`) on a clean clone of commit 48040d6, made
+on 2026-12-25, at the corners of section 5.1, with the second bandgap design. The source column says
+what was simulated. "Extracted core" means that the LDO core came from the extraction of its drawn
+layout and every other block from its schematic, as in every bench that holds the regulator.
+"Schematic" means that every block came from its schematic, and "RTL" that the figure comes from the
+sequencer's own benches in Icarus. The model's row compares the Python model with the transistors of
+the extracted core at the same corner, and the flow's rows come from the routed sequencer. Rows under
+mismatch give the range over the runs with a value at each corner. Every row that is not met stands
+in section 10 and in signoff/pending with its reason.
 
 ### 6.1 Specification rows
 
 The rows of the specification are listed below.
 
-| row | condition | limit | tt | slow_cold | fast_hot | netlist | status |
-|-----|-----------|-------|----|-----------|----------|---------|--------|
-| rise_threshold | slow ramp, mismatch | 2.02 to 2.18 V | 2.020 to 2.165 V | 2.026 to 2.178 V | 2.017 to 2.156 V | schematic | not met, sample 4 of 30 at fast_hot |
-| hysteresis | mismatch | 175 to 225 mV | 199.0 to 220.7 mV | 201.2 to 223.2 mV | 196.5 to 218.0 mV | schematic | met |
-| no_early_close | ramp from 0 V | at least 2.02 V | 2.116 V | 2.125 V | 2.106 V | extracted core | met |
-| survives_3v0 | falling threshold after 3.0 V | 1.795 to 2.005 V | 1.895 V | 1.903 V | 1.890 V | extracted core | met |
-| output_voltage | 1.85 and 2.5 V, 10 and 100 uA, mismatch | 1.164 to 1.236 V | 1.161 to 1.237 V | 1.166 to 1.244 V | 1.157 to 1.232 V | extracted core | not met, samples 4 and 27 of 30 (16 of 360 runs) |
-| rejection_10k | 10 kHz, 100 uA | at least 26 dB | 34.6 dB | 31.3 dB | 37.8 dB | extracted core | met |
-| rejection_1m (stretch) | 1 MHz, 100 uA | at least 20 dB | 9.1 dB | 7.3 dB | 9.3 dB | extracted core | not met |
-| undershoot | 50 uA pulses on 30 uA | at most 80 mV | 27.7 mV | 28.4 mV | 29.0 mV | extracted core | met |
-| phase_margin | 10, 30 and 100 uA | at least 45 deg | 58.4 deg | 49.3 deg | 52.6 deg | extracted core | met |
-| wake_time | crossing to PGOOD, solar cell | at most 10 us | 4.4 to 6.5 us | 7.8 to 12.2 us | 2.9 to 3.1 us | extracted core | not met at slow_cold from cold |
-| active_current | switch closed, tt only | at most 30 uA | 18.9 uA | | | extracted core | met |
-| off_current | switch open, tt only | at most 10 uA | 9.78 uA | | | extracted core | met |
-| off_current_low (stretch) | switch open, tt only | at most 4 uA | 9.78 uA | | | extracted core | not met |
-| proof_typical | tt only | 2 gated cycles | 2 | | | extracted core | met |
-| proof | every corner | 2 gated cycles | 2 | 2 | 2 | extracted core | met |
-| reference_startup | ramp in 1 us and in 1 ms | 0.57 to 0.63 V | 0.604 V | 0.606 V | 0.602 V | schematic | met |
-| reference_loop | bandgap amplifier | at least 45 deg | 90.4 deg | 99.5 deg | 83.2 deg | schematic | met |
-| model_rejection | 10 kHz, model against transistors | at most 3 dB | 0.36 dB | 0.20 dB | 0.51 dB | model, extracted core | met |
-| sequencer_bench | tt only | 0 failures | 0 | | | RTL | met |
-| sequencer_reset | tt only | 0 unknowns | 0 | | | RTL | met |
-| flow_setup | slow and fast Liberty, 5 % derate | no negative slack | 8.98 ns | | | routed sequencer | met |
-| flow_hold | slow and fast Liberty, 5 % derate | no negative slack | 0.121 ns | | | routed sequencer | met |
-| flow_violations | routing, antenna and DRC without the density rules | no violation | 0 | | | routed sequencer | met |
+| row | limit | tt | slow_cold | fast_hot | source | status |
+|-----|-------|----|-----------|----------|--------|--------|
+| rise_threshold | 2.02 to 2.18 V | 2.062 to 2.149 V | 2.068 to 2.174 V | 2.061 to 2.154 V | schematic | open: sample 4 at slow_cold never closes, samples 3 and 27 open early |
+| hysteresis | 175 to 225 mV | 206.5 to 214.4 mV | 26.9 to 215.9 mV | 204.9 to 213.1 mV | schematic | open at slow_cold, samples 3, 4 and 27 |
+| no_early_close | at least 2.02 V | 2.098 V | no value | 2.096 V | extracted core | open: the ramp stops at slow_cold |
+| survives_3v0 | 1.795 to 2.005 V | 1.887 V | no value | 1.880 V | extracted core | open: the ramp stops at slow_cold |
+| output_voltage | 1.164 to 1.236 V | 1.182 to 1.219 V | 1.186 to 1.219 V | 1.181 to 1.223 V | extracted core | open: 6 of 360 runs at fast_hot give no value |
+| rejection_10k | at least 26 dB | 37.3 dB | 34.3 dB | 40.0 dB | extracted core | met |
+| rejection_1m (stretch) | at least 20 dB | 9.1 dB | 7.2 dB | 9.2 dB | extracted core | not met |
+| undershoot | at most 80 mV | 27.6 mV | 28.4 mV | 28.9 mV | extracted core | met |
+| phase_margin | at least 45 deg | 58.8 to 72.8 deg | 49.7 to 72.8 deg | 52.1 to 75.4 deg | extracted core | met |
+| wake_time | at most 10 us | 3.6 to 9.4 us | 6.7 to 19.4 us | 2.3 to 2.5 us | extracted core | open at slow_cold from cold |
+| active_current | at most 30 uA | 19.1 uA | | | extracted core | met |
+| off_current | at most 10 uA | 9.91 uA | | | extracted core | met |
+| off_current_low (stretch) | at most 4 uA | 9.91 uA | | | extracted core | not met |
+| proof_typical | 2 gated cycles | 2 | | | extracted core | met |
+| proof | 2 gated cycles | 2 | 1 | 2 | extracted core | open at slow_cold |
+| reference_startup | 0.57 to 0.63 V | 0.600 V | 0.600 V | 0.601 V | schematic | met |
+| reference_loop | at least 45 deg | 71.4 deg | 60.5 deg | 83.0 deg | schematic | met |
+| model_rejection | at most 3 dB | 0.02 dB | 0.12 dB | 0.44 dB | model against extracted core | met |
+| sequencer_bench | 0 failures | 0 | | | RTL | met |
+| sequencer_reset | 0 unknowns | 0 | | | RTL | met |
+| flow_setup | no negative slack | 8.98 ns | | | routed sequencer, slow and fast Liberty | met |
+| flow_hold | no negative slack | 0.121 ns | | | routed sequencer, slow and fast Liberty | met |
+| flow_violations | no violation | 0 | | | routed sequencer | met |
 
 ### 6.2 Project rows
 
 The project holds the cases below as rows of its own, from the same run.
 
-| row | condition | limit | tt | slow_cold | fast_hot | netlist | status |
-|-----|-----------|-------|----|-----------|----------|---------|--------|
-| cold_start_close | first closing from empty storage | at most 2.18 V | 2.148 V | 2.246 V | 2.139 V | extracted core | not met at slow_cold |
-| proof_cold_start | tt only | 1 correct cold start | 1 | | | extracted core | met |
-| reference_settling | VREFM error at 2.00 V of storage | at most 1 % | 0.34 to 1.40 % | 0.67 to 22.0 % | 0.61 to 0.68 % | schematic | not met on the cold start at tt and slow_cold |
-| monitor_reference_kick | VREFM around a closing | at most 5 mV | 3.1 to 3.6 mV | 4.1 to 4.5 mV | 2.6 to 2.8 mV | extracted core | met |
-| reference_rejection | VSTO to VREFL at 10 kHz | at least 46 dB | 55.0 dB | 52.4 dB | 58.1 dB | schematic | met |
-| headroom_150u | 150 uA at 1.85 V, slow_cold only | at least 0 V | | 0.113 V | | extracted core | met |
-| pgood_threshold | VOUT at which PGOOD rises | 1.02 to 1.08 V | 1.052 V | 1.052 V | 1.053 V | schematic | met |
-| pgood_delay | 10 mV overdrive | at most 1 us | 0.209 us | 0.209 us | 0.219 us | schematic | met |
-| pgood_level | VOUT when PGOOD rises | at least 1.02 V | 1.038 to 1.046 V | 1.024 to 1.032 V | 1.053 to 1.058 V | extracted core | met |
-| wake_overshoot | highest VOUT after a wake | at most 1.236 V | 1.211 to 1.216 V | 1.213 to 1.214 V | 1.225 to 1.230 V | extracted core | met |
-| power_down_pgood | SWON falling to PGOOD falling | at most 100 ns | 1.4 ns | 1.4 to 1.5 ns | 1.3 ns | extracted core | met |
-| switch_resistance | 150 uA | at most 300 ohm | 125.8 ohm | 148.5 ohm | 102.4 ohm | schematic | met |
-| switch_turn_on | SWON at half to VSW at 90 % | at most 200 ns | 81.6 ns | 116.0 ns | 57.5 ns | schematic | met |
-| switch_static | switch and driver | at most 50 nA | 0.56 nA | 0.42 nA | 0.86 nA | schematic | met |
+| row | limit | tt | slow_cold | fast_hot | status |
+|-----|-------|----|-----------|----------|--------|
+| cold_start_close | at most 2.18 V | 2.242 V | 2.264 V | 2.037 V | open at tt and slow_cold |
+| proof_cold_start | 1 correct cold start | 0 | | | open: closes at 2.246 V |
+| reference_settling | at most 1 % | 0.03 to 7.9 % | 1.5 to 18.5 % | 0.16 to 3.9 % | open |
+| reference_sigma | at most 3.0 mV | 4.7 mV | | | open (tt only; 4.2 and 5.7 mV at slow_cold and fast_hot in the Bandgap mismatch record) |
+| reference_crossing | at least 250 kHz | 99.9 kHz | 115.3 kHz | 71.5 kHz | open |
+| reference_tc | at most 20 ppm/C | 10.9 ppm/C | 17.3 ppm/C | 16.4 ppm/C | met |
+| startup_vrefm_margin | at least 0 V | -3.3 mV | 72 mV | 0.6 mV | open at tt, 1 us ramp |
+| step_no_close | at least 2.02 V, none on the 2.0 V step | 2.292 V, none | 2.293 V, none | 2.287 V, none | met |
+| vrefm_margin | at least 0 V | 23 mV | 28 mV | 28 mV | met |
+| step_vout_peak | at most 1.236 V | 1.200 V | 1.201 V | 1.686 V | open at fast_hot |
+| rise_fast_close | at most 2.18 V | 2.127 V | 2.130 V | 2.133 V | met |
+| monitor_reference_kick | at most 5 mV | 1.4 to 2.0 mV | 1.7 to 2.7 mV | 1.4 to 1.6 mV | met |
+| reference_rejection | at least 46 dB | 86.3 dB | 61.7 dB | 68.5 dB | met |
+| headroom_150u | at least 0 V | | 0.110 V | | met |
+| pgood_threshold | 1.02 to 1.08 V | 1.052 V | 1.052 V | 1.053 V | met |
+| pgood_delay | at most 1 us | 0.209 us | 0.209 us | 0.219 us | met |
+| pgood_level | at least 1.02 V | 1.026 to 1.035 V | 1.012 to 1.019 V | 1.034 to 1.051 V | open at slow_cold |
+| wake_overshoot | at most 1.236 V | 1.200 to 1.203 V | 1.201 V | 1.215 to 1.219 V | met |
+| power_down_pgood | at most 100 ns | 1.4 ns | 1.4 ns | 1.3 ns | met |
+| switch_resistance | at most 300 ohm | 125.8 ohm | 148.5 ohm | 102.4 ohm | met |
+| switch_turn_on | at most 200 ns | 81.6 ns | 116.0 ns | 57.5 ns | met |
+| switch_static | at most 50 nA | 0.56 nA | 0.42 nA | 0.86 nA | met |
 
 ### 6.3 Curves
 
 The curves below come from the runs that `make plots` makes in build/plots/, on the cells and
-benches of commit 5d0fa7a, made on 2026-12-25. They are drawn by scripts/plots.py, and each plot
+benches of commit 5d0fa7a, made on 2026-12-25 with the first bandgap design; they were not made
+again for the second. They are drawn by scripts/plots.py, and each plot
 names its run.
 
 Figure 2 shows the output voltage without mismatch against load at three storage voltages and
@@ -285,14 +296,14 @@ simulations at each corner. Its rejection at 10 kHz must match the transistors w
 reports whether the macro never wakes, cycles or stays on, with the duty cycle, the energy per cycle
 and the output noise, and it names the illuminance band that cycles, if any. The records, their
 figures and the model's parameters are given in the document 'Long records of the model', which
-`make records` writes, and none of them is repeated here.
+`make records` writes (last made with the first bandgap), and none of them is repeated here.
 
 The model's bench writes its rejection curve beside the transistors' at each corner. Figure 5 shows
 the two together. It comes from the run `signoff sim signoff/cunagate.toml model --corner
 tt,slow_cold,fast_hot --samples 0` in build/plots/model, made on 2026-12-25 on the model of commit
 18934db, and its transistor curves hold the extracted LDO core. The model_rejection row judges the
-difference of the two at 10 kHz, which the CI run of section 6 gives as 0.36 dB at tt, 0.20 dB at
-slow_cold and 0.51 dB at fast_hot against the 3 dB limit. Between 100 and 300 kHz the model reads
+difference of the two at 10 kHz, which the CI run of section 6 gives as 0.02 dB at tt, 0.12 dB at
+slow_cold and 0.44 dB at fast_hot against the 3 dB limit. Between 100 and 300 kHz the model reads
 1 to 2 dB low, because the feed-forward capacitor lowers 1/beta there from the 2 that the model
 takes. When the model
 bench leaves no curve, `make plots` draws the other plots and then fails, naming the missing file.
@@ -345,14 +356,19 @@ the attempts made for each.
 
 | item | status | reason |
 |------|--------|--------|
-| rise_threshold | not met | the reference spreads with about 7.5 mV sigma, where about 3.0 mV is needed, mostly from the bandgap amplifier's offset, so sample 4 at fast_hot closes at 2.017 V |
-| output_voltage | not met | the same spread of the reference takes samples 4 and 27 outside in 16 of 360 runs |
-| wake_time | not met at slow_cold | from cold the reference comes alive only near 1.5 V of storage and is still 22 % off at 2.00 V, so PGOOD comes 12.2 us after the crossing |
-| cold_start_close | not met at slow_cold | for the same reason the first closing comes at 2.246 V |
-| reference_settling | not met on the cold start | 1.40 % at tt and 22.0 % at slow_cold, for the same reason |
+| rise_threshold, hysteresis | not met at slow_cold | sample 4 never closes the switch and samples 3 and 27 open it early, likely from BGOK at slow_cold |
+| no_early_close, survives_3v0 | no value at slow_cold | the ramp bench stops with 'timestep too small' in the bandgap just after the closing |
+| output_voltage | no value in 6 of 360 runs | at fast_hot and 2.5 V some samples' bandgap settles above its current, where its first stage runs into triode |
+| wake_time, cold_start_close, proof_cold_start, pgood_level | not met | BGOK waits about 4.5 us after the start-up's release, so the first closing from empty storage comes late (2.24 V at tt, 2.26 V at slow_cold), and at slow_cold VREFL is still about 3 % low then |
+| proof | 1 cycle of 2 at slow_cold | after the 40 us light-off the core starts again near 1.6 V and the switch closes at 2.246 V |
+| reference_settling | not met on the cold start | the loop takes about 5 us to settle after the start-up's release |
+| reference_sigma, reference_crossing | not met | 4.7 mV sigma at tt against 3.0 mV, and a crossing of 72 to 115 kHz against 250 kHz (design note 'Bandgap: second design') |
+| startup_vrefm_margin | not met at tt | BGOK rises with VREFM about 1 % low on a 1 us step to 2.1 V |
+| step_vout_peak | not met at fast_hot | after a fast step to 3.0 V the bandgap's core stays near twice its current |
 | rejection_1m (stretch) | not met | the loop gain has run out by 1 MHz (Figure 3) |
-| off_current_low (stretch) | not met | the bandgap alone is budgeted at 7 uA |
+| off_current_low (stretch) | not met | the bandgap alone draws about 8.4 uA at tt |
 | density rules on the routed sequencer | not checked | the kit's whole-chip density and fill rules cannot be met by a 100 um block alone, so the flow's DRC runs without them. They must be checked on the chip that contains the macro. |
 | records' power_good and sequencer current, wake delay | estimated | the records take 1.3 uA for power_good and the sequencer from the current budget and 5.7 us from closing to PGOOD beyond the comparator from the wake estimate, not from a simulation |
 | output noise | not judged | no row of the specification limits it, and the estimate of section 8 is reported with the model's records |
-| NBIAS step at closing | found, not mended | NBIAS steps up by about 35 mV when VSW rises and decays over about 1 us, likely from the LDO core's NBIAS-gated sinks. Every block meets its rows with it. |
+| NBIAS step at closing | found, not mended | NBIAS steps up by about 32 mV when VSW rises and decays over about 1 us, likely from the LDO core's NBIAS-gated sinks. The bandgap's own circuits now take a bias copy of their own. |
+| crossed corners | found, not mended | at fs and 85 C a cold start closed at 1.987 V, at sf and -40 C the wake bench stalled, and at hot corners BGOK rose at low storage with VREFM low (Crossed-corner record) |

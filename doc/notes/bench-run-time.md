@@ -58,3 +58,10 @@ The next clean-clone run, of commit b943251 with no change to any bench, took 1,
 check took 1,738 s and the three planted faults 144 s. Two runs of the same benches thus differ
 by about 250 s on this machine, and the aim is not met reliably; the proofs,
 which start behind the rows before them, are still what to shorten first.
+
+With the second bandgap, its reference, step and fast-rise benches, CI on a clean clone of commit
+48040d6 took 3,400 s. The 360 regulation runs (about 20 s each), the 90 threshold runs (36 s on
+average) and the supply bench (664 s) come before the proofs in the order of the rows, so the proofs
+started about 26 minutes into the spec check, and each took about 19 minutes. Loosening the charge
+tolerance cut one proof at tt by about 40 % in a trial on a copy of the deck, but moved its closing
+levels by 2 mV and stalled at other settings, so it was not adopted.
