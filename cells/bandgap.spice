@@ -360,8 +360,8 @@ XMPN3 PT     CL     VSS    VSS   sg13_hv_nmos w=0.5u l=2u       ; 70 nA at 1.5 V
 XMPT  PT     PT     VSTO   VSTO  sg13_hv_pmos w=2.5u l=1u
 
 * first stage
-* The loads are resistors, so their mismatch reaches the input divided by the stage's gain of 14
-* to 23 (0.6 V of drop over n Vt). 0.8 uA a side keeps the stage's pole near 600 kHz.
+* The loads are resistors, so their mismatch reaches the input divided by the stage's gain, 8.1 to
+* 14.3 over the corners with 0.6 V of drop. 0.8 uA a side keeps the stage's pole above the crossing.
 XMT1  ST     PT     VSTO   VSTO  sg13_hv_pmos w=2.5u l=1u       ; tail, 8 x 200 nA
 XMT2  ST     PT     VSTO   VSTO  sg13_hv_pmos w=2.5u l=1u
 XMT3  ST     PT     VSTO   VSTO  sg13_hv_pmos w=2.5u l=1u
