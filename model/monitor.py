@@ -21,6 +21,15 @@ class Monitor:
             raise ValueError("monitor: switching leads the threshold by more than 0.1 us")
 
     @property
+    def rise_wait_s(self):
+        """Time from a rising crossing to the closing in the records, which cannot close before it."""
+        return max(self.rise_delay_s, 0.0)
+
+    @property
+    def fall_wait_s(self):
+        return max(self.fall_delay_s, 0.0)
+
+    @property
     def hysteresis_v(self):
         return self.rise_v - self.fall_v
 

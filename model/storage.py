@@ -57,7 +57,7 @@ class Macro:
     @property
     def ready_s(self):
         """Closing to READY: the wake to power-good, then 16 clock cycles."""
-        return max(self.monitor.rise_delay_s, 0.0) + self.wake_s + READY_CYCLES * CLOCK_S
+        return self.monitor.rise_wait_s + self.wake_s + READY_CYCLES * CLOCK_S
 
 
 @dataclass
@@ -165,7 +165,7 @@ def record(macro, lux, capacitance, start_v=0.0, closed=False, cycles=10, durati
             voltage = state[0]
             if not crossed:
                 break
-            stop = min(time + max(monitor.rise_delay_s, 0.0), duration_s)
+            stop = min(time + monitor.rise_wait_s, duration_s)
             time, state, _ = _integrate(open_rate, time, stop, [voltage, 0.0])
             voltage = state[0]
             if time >= duration_s:
@@ -190,7 +190,7 @@ def record(macro, lux, capacitance, start_v=0.0, closed=False, cycles=10, durati
         voltage = state[0]
         ready = time >= connection.close_s + macro.ready_s
         if crossed:
-            stop = min(time + max(monitor.fall_delay_s, 0.0), duration_s)
+            stop = min(time + monitor.fall_wait_s, duration_s)
             time, state, _ = _integrate(closed_rate(ready), time, stop, [voltage, 0.0])
             voltage, energy = state[0], energy + state[1]
             if time < duration_s:
