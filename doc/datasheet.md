@@ -109,15 +109,23 @@ directly, and the falling tap through 3 Mohm, so after a closing the comparator'
 the falling ratio over about 3 us. Its input pair then moves no charge into VREFM in a step, and
 VREFM moves by at most 4.5 mV around a closing.
 
-Figure 1 shows the whole macro through the proof at tt. It comes from the run
+With the current design the cold start at tt closes late and fails. In the whole CI run of
+section 6 the proof at tt closed the switch at 2.246 V from empty storage, against the 2.18 V top of
+the rising threshold, so it counted no correct cold start (proof_cold_start); it counted both gated
+cycles correct (proof_typical). The wake bench's cold start at tt closed at 2.242 V
+(cold_start_close). Section 4.3 gives the cause and section 10 lists these rows.
+
+Figure 1 shows the whole macro through the proof at tt with the first bandgap design, not the
+current one, and the figures in this paragraph are that design's. It comes from the run
 `signoff sim signoff/cunagate.toml proof --corner tt --samples 0` in build/plots/proof, as
 `make plots` makes it, on the cells and benches of commit 5d0fa7a, made on 2026-12-25. In that run
 the LDO core is the one extracted from its layout, every other analog block is simulated from its
-schematic and the sequencer is its synthesised netlist of kit cells. The run counted a correct cold start and two
-correct gated cycles. The switch closed at 2.148 V from empty storage and at 2.141 V after each
-light-off, opened at 1.872 V, and READY rose 18 cycles after PGOOD each time.
+schematic and the sequencer is its synthesised netlist of kit cells. With the first design the run
+counted a correct cold start and two correct gated cycles: the switch closed at 2.148 V from empty
+storage and at 2.141 V after each light-off, opened at 1.872 V, and READY rose 18 cycles after
+PGOOD each time.
 
-![Figure 1. Proof at tt, LDO core extracted](proof.png)
+![Figure 1. Proof at tt with the first bandgap design, LDO core extracted](proof.png)
 
 ### 4.2 Sequencer
 
